@@ -1,0 +1,272 @@
+"""Figures of the ALKIS benches, computed from the values that each deck prints.
+
+Every deck prints raw readings as 'name = number'. The functions here turn them
+into the figures that the limits name, and the command line prints those figures
+for signoff: python3 -m alkis.figures BENCH [LOG], where LOG defaults to
+$SIGNOFF_DIR/run.log.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+FULL_SCALE_MV = 125.0  # 2 pF at 62.5 mV/pF
+SENSITIVITY_MV_PER_PF = 62.5
+CF_NOMINAL_PF = 16.0
+BANKS = ("a", "b")
+
+_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class FigureError(ValueError):
+    """A reading is missing, repeated with another value, or not a number."""
+
+
+class Readings(dict):
+    """Values by name. A name printed twice with two values is kept out, and asking for it fails."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.conflicts = set()
+
+
+def readings(text):
+    """The lines 'name = number' of a log. A failed measure or a value that is not finite fails."""
+    found = Readings()
+    for line in text.splitlines():
+        match = _LINE.match(line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2].rstrip(",")
+        try:
+            value = float(word)
+        except ValueError:
+            if word.lower() == "failed":
+                raise FigureError(f"the measure {name} failed") from None
+            continue
+        if not math.isfinite(value):
+            raise FigureError(f"{name} is {word}")
+        if name in found and found[name] != value or name in found.conflicts:
+            found.conflicts.add(name)
+            found.pop(name, None)
+            continue
+        found[name] = value
+    return found
+
+
+def need(values, *names):
+    twice = [name for name in names if name in getattr(values, "conflicts", ())]
+    if twice:
+        raise FigureError(f"{', '.join(twice)} printed twice with different values")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FigureError(f"no reading of {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
+def worst(figures, target=0.0):
+    """The figure farthest from target; ties keep the first."""
+    if not figures:
+        raise FigureError("no figure to pick from")
+    return max(figures, key=lambda value: abs(value - target))
+
+
+def cref_pf(values):
+    """The lone 16 pF reference, from the charge of its 1 V step (integral of the source current)."""
+    (charge,) = need(values, "cref16_q")
+    capacitance = abs(charge) * 1e12
+    if not 8.0 < capacitance < 32.0:
+        raise FigureError(f"the reference capacitor reads {capacitance:.3f} pF, not near 16 pF")
+    return capacitance
+
+
+def normalised(span_mv, cref):
+    """A span scaled to the corner's cap_cmim value, so that a right design reads 125 mV at every corner."""
+    return span_mv * cref / CF_NOMINAL_PF
+
+
+def convert(values):
+    cref = cref_pf(values)
+    spans = {}
+    for bank in BANKS:
+        low, high = need(values, f"vout0_{bank}", f"vout2_{bank}")
+        spans[bank] = normalised((high - low) * 1e3, cref)
+    figures = {f"span_{bank}_mv": spans[bank] for bank in BANKS}
+    figures["span_mv"] = worst(list(spans.values()), FULL_SCALE_MV)
+    for bank in BANKS:
+        figures[f"vout_cx0_{bank}_mv"] = values[f"vout0_{bank}"] * 1e3
+        figures[f"vout_cx2_{bank}_mv"] = values[f"vout2_{bank}"] * 1e3
+    figures["cref_pf"] = cref
+    if any(name.startswith("t_crit_") for name in values):
+        figures |= gate_timing(values)
+    if "agnd_az1" in values:
+        az2, ct2, az1, ct1 = need(values, "agnd_az2", "agnd_ct2", "agnd_az1", "agnd_ct1")
+        figures["agnd_dist_cd1_uv"] = (ct1 - az1) * 1e6
+        figures["agnd_dist_cd2_uv"] = (ct2 - az2) * 1e6
+    if "hold_t2" in values:
+        early, late = need(values, "hold_t2", "hold_t4")
+        figures["vout_droop_uv"] = (late - early) * 1e6
+    return figures
+
+
+TIMING_EDGE = 11e-6  # the phi2 edge of frame 3 at which the convert bench times the gates
+
+
+def gate_timing(values, edge=TIMING_EDGE):
+    """Gate events of the three switch groups, in ns from the clock edge."""
+
+    def times(group, event):
+        found = [value for name, value in values.items() if name.startswith(f"t_{group}_") and name.endswith(f"_{event}")]
+        if not found:
+            raise FigureError(f"no {group} gate reaches {event}")
+        return [(value - edge) * 1e9 for value in found]
+
+    starts = {name[len("t_crit_"):-len("_start")]: value for name, value in values.items()
+              if name.startswith("t_crit_") and name.endswith("_start")}
+    falls = [(need(values, f"t_crit_{gate}_low")[0] - start) * 1e9 for gate, start in starts.items()]
+    return {
+        "crit_start_ns": min(times("crit", "start")),
+        "crit_fall_ns": max(falls),
+        "crit_off_ns": max(times("crit", "off")),
+        "open_start_ns": min(times("open", "start")),
+        "open_off_ns": max(times("open", "off")),
+        "close_start_ns": min(times("close", "start")),
+        "close_on_ns": max(times("close", "on")),
+    }
+
+
+def line_fit(xs, ys):
+    """Least-squares slope and intercept."""
+    count = len(xs)
+    if count < 3 or count != len(ys):
+        raise FigureError("a straight-line fit needs three or more points")
+    mean_x, mean_y = sum(xs) / count, sum(ys) / count
+    spread = sum((x - mean_x) ** 2 for x in xs)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    return slope, mean_y - slope * mean_x
+
+
+TRANSFER_POINTS = (0.0, 0.5, 1.0, 1.5, 2.0)  # pF, read as vstep0 to vstep4
+
+
+def transfer(values):
+    cref = cref_pf(values)
+    errors, inls = [], []
+    figures = {}
+    for bank in BANKS:
+        xs = list(TRANSFER_POINTS)
+        ys = [normalised(value * 1e3, cref) for value in need(values, *(f"vstep{step}_{bank}" for step in range(len(xs))))]
+        slope, intercept = line_fit(xs, ys)
+        error = (slope / SENSITIVITY_MV_PER_PF - 1) * 100
+        inl = max(abs(y - (slope * x + intercept)) for x, y in zip(xs, ys)) / FULL_SCALE_MV * 100
+        figures[f"sens_err_{bank}_pct"], figures[f"inl_{bank}_pct_fs"] = error, inl
+        errors.append(error)
+        inls.append(inl)
+    figures["sens_err_pct"] = worst(errors)
+    figures["inl_pct_fs"] = max(inls)
+    return figures
+
+
+def baseline(values):
+    readings_mv = [value * 1e3 for value in need(values, *(f"vout0_{bank}" for bank in BANKS))]
+    figures = {f"baseline_{bank}_mv": value for bank, value in zip(BANKS, readings_mv)}
+    figures["baseline_mv"] = worst(readings_mv)
+    return figures
+
+
+DRIFT_TEMPERATURES = (-40, 27, 105)  # C, read as vtemp0 to vtemp2
+
+
+def drift(values):
+    changes = []
+    figures = {}
+    for bank in BANKS:
+        levels = [value * 1e3 for value in need(values, *(f"vtemp{step}_{bank}" for step in range(len(DRIFT_TEMPERATURES))))]
+        change = (max(levels) - min(levels)) / SENSITIVITY_MV_PER_PF * 1e3
+        figures[f"baseline_drift_{bank}_ff"] = change
+        changes.append(change)
+    figures["baseline_drift_ff"] = max(changes)
+    return figures
+
+
+def settling(values):
+    """Error at the end of each phase against the run with 10 us phases, as a share of the full-scale step."""
+    names = sorted(name[len("fast_"):] for name in values if name.startswith("fast_"))
+    need(values, *(name for name in getattr(values, "conflicts", ()) if name.startswith(("fast_", "slow_"))))
+    if not names:
+        raise FigureError("no phase readings (fast_*)")
+    errors = {}
+    for name in names:
+        fast, slow = need(values, f"fast_{name}", f"slow_{name}")
+        errors[name] = abs(fast - slow) * 1e3 / FULL_SCALE_MV * 100
+    figures = {f"settle_{name}_pct": error for name, error in errors.items()}
+    figures["settle_err_pct"] = max(errors.values())
+    return figures
+
+
+def least_margin(values, prefix, figure):
+    names = sorted(name for name in values if name.startswith(prefix))
+    if not names:
+        raise FigureError(f"no phase margin readings ({prefix}*)")
+    need(values, *names, *(name for name in getattr(values, "conflicts", ()) if name.startswith(prefix)))
+    return {figure: min(values[name] for name in names)}
+
+
+NOISE_GAIN = 1 + (150.0 + 2.0) / CF_NOMINAL_PF  # stored auto-zero noise seen at out in charge transfer
+FRAMES_AVERAGED = 25  # 250 kHz frames in a 5 kHz output bandwidth
+CS_OVER_CF = 0.25
+
+
+def noise(values):
+    """Input-referred noise in fF rms in 5 kHz, an estimate from integrated .noise figures in V rms.
+
+    Each detector sample carries its charge-transfer noise and its stored auto-zero noise times
+    the noise gain. The CT and hold samples of a detector are one sample twice, so vout takes half
+    the difference of the two detectors, plus four sampling capacitors times (Cs/CF) and the DSE.
+    """
+    out_ct, cfa_az, cs_track, vout_dse = need(values, "out_ct", "cfa_az", "cs_track", "vout_dse")
+    detector = out_ct ** 2 + (NOISE_GAIN * cfa_az) ** 2
+    frame = detector / 2 + 4 * (CS_OVER_CF * cs_track) ** 2 + vout_dse ** 2
+    averaged = math.sqrt(frame / FRAMES_AVERAGED)
+    return {"noise_frame_uv": math.sqrt(frame) * 1e6, "noise_ff": averaged / (SENSITIVITY_MV_PER_PF * 1e-3) * 1e3}
+
+
+BENCHES = {
+    "convert": convert,
+    "transfer": transfer,
+    "baseline": baseline,
+    "drift": drift,
+    "settling": settling,
+    "loop": lambda values: least_margin(values, "pm_loop_", "pm_deg"),
+    "dse_loop": lambda values: least_margin(values, "pm_loop_", "pm_deg"),
+    "noise": noise,
+    "buffer_loop": lambda values: least_margin(values, "pm_loop_ref_", "pm_ref_deg") | least_margin(values, "pm_loop_agnd_", "pm_agnd_deg"),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        print(f"usage: python3 -m alkis.figures {{{','.join(BENCHES)}}} [LOG]", file=sys.stderr)
+        return 2
+    if len(argv) > 1:
+        log = Path(argv[1])
+    elif "SIGNOFF_DIR" in os.environ:
+        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("alkis.figures: no log named and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](readings(log.read_text()))
+    except (OSError, FigureError) as error:
+        print(f"alkis.figures: {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

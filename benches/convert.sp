@@ -1,0 +1,54 @@
+ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, four frames each
+* reltol 1e-4: cutting it to 1e-5 moved vout at 2 pF by 0.7 uV, and 1e-3 stops on
+* 'timestep too small' at a clock edge.
+.include frontend.spice
+.include stimulus.spice
+
+.control
+* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
+save v(vout) v(agnd) v(vdd) i(vref16) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh) v(xdut.gt2)
++ v(xdut.gco1) v(xdut.gfb2) v(xdut.gel) v(xdut.gt3) v(xdut.agcd)
+tran 20n 16u 0 20n
+meas tran cref16_q integ i(vref16) from=0.2u to=0.9u
+let vdiff = v(vout) - v(agnd)
+meas tran vout0_b find vdiff at=11.99u
+meas tran vout0_a find vdiff at=15.99u
+
+* switch gates at the T2 to T3 boundary of frame 3, the phi2 edge at 11 us
+let edge = 11u
+let fall_start = 0.9*v(vdd)[0]
+let fall_end = 0.1*v(vdd)[0]
+foreach gate gfb1 gsa2
+  meas tran t_crit_{$gate}_start when v(xdut.{$gate})=$&fall_start fall=1 from=$&edge
+  meas tran t_crit_{$gate}_off when v(xdut.{$gate})=1.2 fall=1 from=$&edge
+  meas tran t_crit_{$gate}_low when v(xdut.{$gate})=$&fall_end fall=1 from=$&edge
+end
+foreach gate gca1 geh gt2
+  meas tran t_open_{$gate}_start when v(xdut.{$gate})=$&fall_start fall=1 from=$&edge
+  meas tran t_open_{$gate}_off when v(xdut.{$gate})=1.2 fall=1 from=$&edge
+end
+foreach gate gco1 gfb2 gel gt3
+  meas tran t_close_{$gate}_start when v(xdut.{$gate})=1.5 rise=1 from=$&edge
+  meas tran t_close_{$gate}_on when v(xdut.{$gate})=$&fall_start rise=1 from=$&edge
+end
+
+alterparam cx=2p
+reset
+tran 20n 16u 0 20n
+let vdiff = v(vout) - v(agnd)
+meas tran vout2_b find vdiff at=11.99u
+meas tran vout2_a find vdiff at=15.99u
+
+* detectors' ground at the end of each auto-zero and of the next transfer, frame 3
+meas tran agnd_az2 find v(xdut.agcd) at=8.99u
+meas tran agnd_ct2 find v(xdut.agcd) at=9.99u
+meas tran agnd_az1 find v(xdut.agcd) at=10.99u
+meas tran agnd_ct1 find v(xdut.agcd) at=11.99u
+
+* vout held from the end of T2 to the end of T4 of frame 3
+meas tran hold_t2 find vdiff at=10.99u
+meas tran hold_t4 find vdiff at=12.99u
+.endc
+.end

@@ -1,0 +1,27 @@
+* supplies, reference, clocks and reset of the full-circuit benches
+* The clocks start after one phase and a frame is four phases, so with 1 us phases
+* frame k begins at 4k - 3 us.
+.param tphase=1u
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+vrefsrc vref_s 0 {vref}
+rrefsrc vref_s vref 1k
+
+* 250 kHz non-overlapping clocks, 5 ns edges, 50 ohm source
+vphi1 phi1_s 0 pulse(0 {vddl} {tphase} 5n 5n {tphase-5n} {4*tphase})
+rphi1 phi1_s phi1 50
+vphi2 phi2_s 0 pulse(0 {vddl} {3*tphase} 5n 5n {tphase-5n} {4*tphase})
+rphi2 phi2_s phi2 50
+vrst rst_s 0 pwl(0 0 0.5u 0 0.505u {vddl})
+rrst rst_s rst_n 50
+
+* lone 16 pF of the unit geometry, charged by a 1 V step, normalises the span
+vref16 cref 0 pwl(0 0 0.3u 0 0.4u 1)
+xcref1 cref 0 cap_cmim w=36.5u l=36.5u
+xcref2 cref 0 cap_cmim w=36.5u l=36.5u
+xcref3 cref 0 cap_cmim w=36.5u l=36.5u
+xcref4 cref 0 cap_cmim w=36.5u l=36.5u
+xcref5 cref 0 cap_cmim w=36.5u l=36.5u
+xcref6 cref 0 cap_cmim w=36.5u l=36.5u
+xcref7 cref 0 cap_cmim w=36.5u l=36.5u
+xcref8 cref 0 cap_cmim w=36.5u l=36.5u

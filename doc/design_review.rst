@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was read against the specification for faults that a concrete case can show. Each
+finding below has its failing case, how bad it is, the fix that the design carries, and the test
+or run in this project that covers it. R1 to R12 came from the first review of the plan, C1 to C3
+from a second one. Rows whose test is still to come say so, and the same items stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - One bank of four DSE capacitors can't sample in every phase and also transfer. One sample
+       is lost, vout reads three quarters of full scale, and it falls to agnd during the DSE
+       auto-zero.
+     - breaks function
+     - Two banks take alternate frames. The idle bank is transferred in T1, vout is held in T2
+       and T3, and an output switch leaves vout on its 10 pF load while the op-amp is
+       auto-zeroed in T4.
+     - ``convert`` reads vout at the end of T3 in frames 3 and 4, one reading a bank, holds the
+       worse to the row, and prints the droop of vout from the end of T2 to the end of T4.
+   * - R2
+     - Resetting Cf onto agnd dumps Cx times 1 V into agnd while the other detector transfers,
+       which moves agnd and so the charge on the 150 pF stray.
+     - breaks sensitivity
+     - In reset the Cf plates are shorted through the unity-gain and output-plate switches with
+       the output plate on out. The plate moves to the ground only in auto-zero, when Cf holds
+       its offset charge alone. The detectors have a ground buffer of their own (agcd, 50 pF),
+       apart from the DSE's, whose switched charge first spoilt settling.
+     - ``transfer``, and ``convert`` prints the agnd change from the end of each detector's
+       auto-zero to the end of its transfer with every real switched load (agnd_dist_cd1_uv,
+       agnd_dist_cd2_uv).
+   * - R3
+     - After reset det floats near 0 V, the first transfer has no auto-zero and its recovery
+       spoils the next frame.
+     - breaks function
+     - The sequencer waits in a safe state like T4 with CD1 in reset, CD2 in auto-zero on det
+       and exc low, so the first T1 is a valid transfer.
+     - Every full-circuit bench starts from rst_n. ``powerup`` prints vout for each of the first
+       four frames.
+   * - R4
+     - In hold det is released, so the feedback factor is about 0.94 and that loop was never
+       measured.
+     - costs margin
+     - Hold runs with the large Miller capacitance as a fourth loop.
+     - ``loop`` prints the margin of reset, auto-zero, transfer and hold, and the least.
+   * - R5
+     - A 55 degree two-pole loop needs about 0.95 us to reach 0.1%, and more at ss_cold.
+     - breaks settling
+     - The transfer loop is designed for 65 degrees or more and a crossover near 1.6 MHz at
+       ss_cold. The settling bench drives exc through the REF buffer and S_EH.
+     - ``settling`` at every corner.
+   * - R6
+     - The 170 pF of auto-zero sits behind R_az plus 1/gm2, and at 0.3 mA 1/gm2 alone spends
+       the budget.
+     - breaks stability or settling
+     - About 0.47 mA a detector op-amp, gm2 near 7.4 mS, and an auto-zero switch of about
+       150 ohm.
+     - ``loop`` (auto-zero with the real switch, det switch and electrode) and ``power``.
+   * - R7
+     - Baseline terms that add to exactly 0.5 mV fail on most seeds, since mean plus 3s from 16
+       samples scatters by 18%.
+     - costs margin on a binding row
+     - Mean and 3 sigma are budgeted apart, and the design aims at mean + 1.29 x 3 sigma within
+       0.5 mV.
+     - ``baseline``, 16 fixed-seed samples at each corner.
+   * - R8
+     - A run time quoted at the default reltol lets about 1 mV through on vout, and a tight
+       tolerance may make CI far slower.
+     - breaks the CI time aim, or judges rows inside the simulator's error
+     - Each full-circuit bench states its reltol from a tenfold check, and the first run is timed
+       at it.
+     - The header of ``convert`` records the check (1e-4 against 1e-5 moved vout at 2 pF by
+       0.7 uV). The other full-circuit decks use the same tolerance; ``baseline`` also sets
+       trtol to 1, without which some ss_cold draws stop at a clock edge.
+   * - R9
+     - Normalising by the Cf that the bench measures hides a wrong Cf and any parasitic added
+       in layout.
+     - a binding row can't fail
+     - The span is normalised by a lone 16 pF of the unit geometry outside the design, measured
+       in the same deck.
+     - ``convert`` and ``transfer``, and a test of the figure code that a halved Cf reads
+       250 mV. The planted fault that halves Cf waits for the model.
+   * - R10
+     - If the start-up device injects nothing, two ramps end at the same leakage current and
+       their ratio reads 1.00.
+     - a binding row can't fail
+     - The current after a 1 ms ramp is compared with the operating point found from a
+       .nodeset, with the real op-amps as mirror loads.
+     - ``startup`` at every corner, and the planted fault ``no_startup``, which is caught at tt
+       and ss_cold (at ff_hot leakage starts the core by itself).
+   * - R11
+     - The DSE's end-of-hold sample races the detector's switches, and a fraction of a ns of
+       skew between shifters is a fraction of a mV.
+     - breaks the baseline row in mismatch
+     - DSE bottom-plate switches and the auto-zero switches are driven by the critical shifter,
+       which starts to fall at the edge and is off before any other switch moves.
+     - ``baseline`` with mismatch, and ``convert`` prints the gate timing of the three groups at
+       the T2 to T3 edge of frame 3.
+   * - R12
+     - With vdd up and vddl low, the shifters settle at random, and S_EH with S_EL, or SN1 with
+       SN2, can both close.
+     - breaks function at power-up
+     - Each pair is driven from the two outputs of one shifter.
+     - ``powerup`` ramps vdd before vddl and releases rst_n late, and prints the largest REF
+       buffer and det switch currents.
+   * - C1
+     - Reading only frame 3's result always reads bank A, so a fault or mismatch of bank B is
+       never seen.
+     - a binding row can't fail
+     - Benches read the ends of T3 in frames 3 and 4, which hold the results of frames 2 (bank
+       B) and 3 (bank A), and keep the worse.
+     - ``convert``, ``transfer``, ``baseline`` and ``drift``, and the planted fault
+       ``bank_b_sample_open``, which leaves one bank B capacitor off out2.
+   * - C2
+     - A nominal drift run is symmetric, so CD1 and CD2 cancel at every temperature and the
+       figure says little of a real part.
+     - a binding row can't fail
+     - Four fixed mismatch draws at typical, each kept at all three temperatures.
+     - The project's own row ``drift_mismatch``.
+   * - C3
+     - A DSE whose only capacitor for auto-zero is CF leaves the op-amp offset on vout.
+     - breaks the baseline row
+     - A 10 pF offset-storage capacitor sits between the summing node and the op-amp input and is
+       charged in T4 with the summing node on agnd. CF is cleared with both plates on agnd.
+     - ``baseline`` with mismatch, ``dse_loop`` and ``noise`` include the capacitor.

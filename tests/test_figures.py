@@ -1,0 +1,220 @@
+import math
+import unittest
+
+from alkis import figures
+from alkis.figures import FigureError
+
+
+def log(**values):
+    return "\n".join(f"{name} = {value:.9e}" for name, value in values.items())
+
+
+# a 16 pF reference: the source delivers -16 pC for its 1 V step
+REFERENCE = {"cref16_q": -16e-12}
+
+
+class Readings(unittest.TestCase):
+    def test_reads_meas_lines(self):
+        text = "vout0_a              =  1.250000e-01 at=  1.599000e-05\nnoise line\nvout0_b = -2e-3"
+        self.assertEqual(figures.readings(text), {"vout0_a": 0.125, "vout0_b": -0.002})
+
+    def test_failed_measure_fails(self):
+        with self.assertRaises(FigureError):
+            figures.readings("vout0_a = failed")
+
+    def test_nan_fails(self):
+        with self.assertRaises(FigureError):
+            figures.readings("vout0_a = nan")
+
+    def test_two_values_fail_when_asked_for(self):
+        values = figures.readings("vout0_a = 1\nvout0_a = 2\nvout0_b = 3")
+        with self.assertRaises(FigureError):
+            figures.baseline(values)
+
+    def test_two_margins_of_one_name_fail(self):
+        values = figures.readings("pm_loop_az = 60\npm_loop_az = 50\npm_loop_ct = 70")
+        with self.assertRaises(FigureError):
+            figures.BENCHES["loop"](values)
+
+
+class Convert(unittest.TestCase):
+    def values(self, span_a, span_b, cref=16e-12):
+        return figures.readings(log(cref16_q=-cref, vout0_a=0.001, vout2_a=0.001 + span_a,
+                                    vout0_b=-0.002, vout2_b=-0.002 + span_b))
+
+    def test_known_span(self):
+        result = figures.convert(self.values(0.125, 0.125))
+        self.assertAlmostEqual(result["span_mv"], 125.0, places=6)
+
+    def test_normalised_to_the_reference(self):
+        # cap_cmim 10% high: Cf is 17.6 pF, the raw span 113.6 mV, and the figure 125 mV
+        result = figures.convert(self.values(0.125 / 1.1, 0.125 / 1.1, cref=17.6e-12))
+        self.assertAlmostEqual(result["span_mv"], 125.0, places=6)
+
+    def test_halved_feedback_capacitor_shows(self):
+        # Cf built at 8 pF doubles the span, and the outside reference does not hide it
+        result = figures.convert(self.values(0.25, 0.25))
+        self.assertAlmostEqual(result["span_mv"], 250.0, places=6)
+
+    def test_worse_bank_in_either_order(self):
+        self.assertAlmostEqual(figures.convert(self.values(0.124, 0.094))["span_mv"], 94.0, places=6)
+        self.assertAlmostEqual(figures.convert(self.values(0.094, 0.124))["span_mv"], 94.0, places=6)
+
+    def test_swapped_sign_shows(self):
+        result = figures.convert(self.values(-0.125, -0.125))
+        self.assertAlmostEqual(result["span_mv"], -125.0, places=6)
+
+    def test_missing_reading_fails(self):
+        values = self.values(0.125, 0.125)
+        del values["vout2_b"]
+        with self.assertRaises(FigureError):
+            figures.convert(values)
+
+    def test_missing_reference_fails(self):
+        values = self.values(0.125, 0.125)
+        del values["cref16_q"]
+        with self.assertRaises(FigureError):
+            figures.convert(values)
+
+
+class GateTiming(unittest.TestCase):
+    def values(self, crit_off_a, crit_off_b):
+        edge = figures.TIMING_EDGE
+        ns = 1e-9
+        return {"t_crit_gfb1_start": edge + 1 * ns, "t_crit_gfb1_off": edge + crit_off_a * ns, "t_crit_gfb1_low": edge + 16 * ns,
+                "t_crit_gsa2_start": edge + 2 * ns, "t_crit_gsa2_off": edge + crit_off_b * ns, "t_crit_gsa2_low": edge + 14 * ns,
+                "t_open_gca1_start": edge + 29 * ns, "t_open_gca1_off": edge + 31 * ns,
+                "t_open_geh_start": edge + 28 * ns, "t_open_geh_off": edge + 33 * ns,
+                "t_close_gco1_start": edge + 44 * ns, "t_close_gco1_on": edge + 48 * ns,
+                "t_close_gel_start": edge + 45 * ns, "t_close_gel_on": edge + 52 * ns}
+
+    def test_groups(self):
+        result = figures.gate_timing(self.values(10, 12))
+        self.assertAlmostEqual(result["crit_start_ns"], 1.0, places=6)
+        self.assertAlmostEqual(result["crit_fall_ns"], 15.0, places=6)
+        self.assertAlmostEqual(result["crit_off_ns"], 12.0, places=6)
+        self.assertAlmostEqual(result["open_start_ns"], 28.0, places=6)
+        self.assertAlmostEqual(result["open_off_ns"], 33.0, places=6)
+        self.assertAlmostEqual(result["close_start_ns"], 44.0, places=6)
+        self.assertAlmostEqual(result["close_on_ns"], 52.0, places=6)
+
+    def test_latest_critical_in_either_order(self):
+        self.assertAlmostEqual(figures.gate_timing(self.values(10, 12))["crit_off_ns"], 12.0, places=6)
+        self.assertAlmostEqual(figures.gate_timing(self.values(12, 10))["crit_off_ns"], 12.0, places=6)
+
+    def test_missing_group_fails(self):
+        values = {name: value for name, value in self.values(10, 12).items() if not name.startswith("t_open_")}
+        with self.assertRaises(FigureError):
+            figures.gate_timing(values)
+
+
+class Transfer(unittest.TestCase):
+    def values(self, slope_a, slope_b, bow=0.0):
+        readings = dict(REFERENCE)
+        for step, cx in enumerate(figures.TRANSFER_POINTS):
+            bend = bow * cx * (2 - cx)  # zero at both ends, largest at 1 pF
+            readings[f"vstep{step}_a"] = (slope_a * cx + bend) * 1e-3
+            readings[f"vstep{step}_b"] = slope_b * cx * 1e-3
+        return figures.readings(log(**readings))
+
+    def test_ideal_line(self):
+        result = figures.transfer(self.values(62.5, 62.5))
+        self.assertAlmostEqual(result["sens_err_pct"], 0.0, places=9)
+        self.assertAlmostEqual(result["inl_pct_fs"], 0.0, places=9)
+
+    def test_halved_sensitivity(self):
+        result = figures.transfer(self.values(31.25, 31.25))
+        self.assertAlmostEqual(result["sens_err_pct"], -50.0, places=6)
+
+    def test_worse_bank_in_either_order(self):
+        self.assertAlmostEqual(figures.transfer(self.values(62.5, 61.25))["sens_err_pct"], -2.0, places=6)
+        self.assertAlmostEqual(figures.transfer(self.values(61.25, 62.5))["sens_err_pct"], -2.0, places=6)
+
+    def test_bow_gives_nonlinearity(self):
+        # a 1 mV bow at mid-scale is fitted 0.5 mV up and leaves residuals of 0.5 mV
+        result = figures.transfer(self.values(62.5, 62.5, bow=1.0))
+        self.assertAlmostEqual(result["inl_a_pct_fs"], 0.5 / 125 * 100, places=6)
+        self.assertAlmostEqual(result["inl_pct_fs"], 0.5 / 125 * 100, places=6)
+        self.assertAlmostEqual(result["sens_err_pct"], 0.0, places=6)
+
+
+class Baseline(unittest.TestCase):
+    def test_worse_bank_in_either_order(self):
+        self.assertAlmostEqual(figures.baseline({"vout0_a": 0.0001, "vout0_b": -0.0003})["baseline_mv"], -0.3)
+        self.assertAlmostEqual(figures.baseline({"vout0_a": -0.0003, "vout0_b": 0.0001})["baseline_mv"], -0.3)
+
+    def test_missing_bank_fails(self):
+        with self.assertRaises(FigureError):
+            figures.baseline({"vout0_a": 0.0001})
+
+
+class Drift(unittest.TestCase):
+    def test_known_drift(self):
+        # 0.4 mV from cold to hot is 6.4 fF at 62.5 mV/pF
+        values = {"vtemp0_a": 0.0003, "vtemp1_a": 0.0001, "vtemp2_a": -0.0001,
+                  "vtemp0_b": 0.0, "vtemp1_b": 0.0, "vtemp2_b": 0.0}
+        self.assertAlmostEqual(figures.drift(values)["baseline_drift_ff"], 6.4, places=6)
+
+    def test_worse_bank_in_either_order(self):
+        one = {"vtemp0_a": 0.0, "vtemp1_a": 0.0, "vtemp2_a": 0.0001,
+               "vtemp0_b": 0.0, "vtemp1_b": 0.0, "vtemp2_b": 0.0002}
+        other = {name.replace("_a", "_x").replace("_b", "_a").replace("_x", "_b"): value for name, value in one.items()}
+        self.assertAlmostEqual(figures.drift(one)["baseline_drift_ff"], 3.2, places=6)
+        self.assertAlmostEqual(figures.drift(other)["baseline_drift_ff"], 3.2, places=6)
+
+
+class Settling(unittest.TestCase):
+    def test_largest_error(self):
+        values = {"fast_t1": 1.1000, "slow_t1": 1.1000, "fast_t3": 0.87525, "slow_t3": 0.8750}
+        self.assertAlmostEqual(figures.settling(values)["settle_err_pct"], 0.2, places=6)
+
+    def test_no_readings_fail(self):
+        with self.assertRaises(FigureError):
+            figures.settling({})
+
+    def test_unpaired_reading_fails(self):
+        with self.assertRaises(FigureError):
+            figures.settling({"fast_t1": 1.0})
+
+
+class Noise(unittest.TestCase):
+    def test_detector_alone(self):
+        # 1 mV rms a detector sample gives 0.707 mV a frame, 141 uV in 25 frames, 2.26 fF
+        values = {"out_ct": 1e-3, "cfa_az": 0.0, "cs_track": 0.0, "vout_dse": 0.0}
+        self.assertAlmostEqual(figures.noise(values)["noise_ff"], 1e-3 / math.sqrt(2) / 5 / 62.5e-3 * 1e3, places=6)
+
+    def test_stored_noise_is_amplified(self):
+        values = {"out_ct": 0.0, "cfa_az": 1e-4, "cs_track": 0.0, "vout_dse": 0.0}
+        expected = figures.NOISE_GAIN * 1e-4 / math.sqrt(2) / 5 / 62.5e-3 * 1e3
+        self.assertAlmostEqual(figures.noise(values)["noise_ff"], expected, places=6)
+
+    def test_missing_fails(self):
+        with self.assertRaises(FigureError):
+            figures.noise({"out_ct": 1e-3})
+
+
+class Margins(unittest.TestCase):
+    def test_least_in_either_order(self):
+        self.assertEqual(figures.BENCHES["loop"]({"pm_loop_ct": 61.0, "pm_loop_az": 57.5})["pm_deg"], 57.5)
+        self.assertEqual(figures.BENCHES["loop"]({"pm_loop_az": 57.5, "pm_loop_ct": 61.0})["pm_deg"], 57.5)
+
+    def test_no_readings_fail(self):
+        with self.assertRaises(FigureError):
+            figures.BENCHES["loop"]({"gain_db": 80.0})
+
+
+class CommandLine(unittest.TestCase):
+    def test_garbled_log_fails(self):
+        import tempfile
+        from pathlib import Path
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "run.log"
+            path.write_text("vout0_a = failed\n")
+            self.assertEqual(figures.main(["baseline", str(path)]), 1)
+
+    def test_missing_log_fails(self):
+        self.assertEqual(figures.main(["baseline", "/nonexistent/run.log"]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
