@@ -3,9 +3,6 @@ ALKIS baseline: vout - agnd at Cx = 0 from rst_n, both DSE banks
 .include stimulus.spice
 
 .control
-* trtol 1 instead of 7: with the default, gear stalls at a clock edge in some ss_cold
-* mismatch draws (failure note: 'Timestep too small' in the sequencer)
-option trtol=1
 * where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0

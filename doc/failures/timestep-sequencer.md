@@ -16,4 +16,8 @@ The report of 'trouble' names the first node that fails the Newton test, and tha
 | gmin 1e-10 | ran, 660.7 / 640.3 uV | ran, 65.9 / 71.4 uV | ran, 62.0 / 52.2 uV |
 | trtol 1 | ran, 66.7 / 47.0 uV | ran, 59.5 / 70.3 uV | ran, 57.4 / 49.3 uV |
 
-(vout - agnd of bank B / bank A.) A gmin of 1e-10 S leaks the held charge and moves the baseline past its limit, so it is no fix. Fix: the baseline bench sets trtol = 1, a tighter truncation-error control for gear, which ran every draw tried and agrees with trap within 4 uV where trap runs. It takes about 5.7 minutes for a transient instead of 3.5, so only the bench that needs it carries it.
+(vout - agnd of bank B / bank A.) A gmin of 1e-10 S leaks the held charge and moves the baseline past its limit, so it is no fix. trtol 1, a tighter truncation-error control for gear, ran every draw tried; set in the baseline deck's control block, it then ran all 16 ss_cold samples of `signoff sim ... baseline --corner ss_cold`.
+
+The next CI run stopped the same way in nominal runs: convert at ss_cold at the 12 us edge of its second transient, and transfer at tt at the reset edge of its second transient. Both came after `reset`, which reads the deck's .option lines again and drops an option set in the control block, so these ran at trtol 7. Short decks that began at the failing step did not stop, so the failure depends on the whole time-step history. Each of trtol 1 (as an .option line), abstol 1e-9, and moving the sequencer to the end of the netlist let the transfer case through; itl4 50 and a 10 ns maximum step did not, and the maximum step moved the convert failure to 11 us. With trtol 1 the convert case ran through too.
+
+Fix: trtol = 1 in the sign-off options, so that every run carries it. A transient takes about 1.7 times as long. The variants above spread vout at Cx = 0 over about 8 uV, which is the simulator's floor on the baseline row.
