@@ -13,7 +13,11 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) benches/clocks.spice
+
+# committed, and written again only when its generator changes
+benches/clocks.spice: benches/edges.py
+	$(PYTHON) benches/edges.py $@
 
 # xschem writes the top cell's .subckt lines as comments; ngspice wants them plain
 build/xschem/%.spice: xschem/%.sch

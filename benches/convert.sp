@@ -1,6 +1,6 @@
 ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, four frames each
 * reltol 1e-4: cutting it to 1e-5 moved vout at 2 pF by 0.7 uV, and 1e-3 stops on
-* 'timestep too small' at a clock edge. trtol 1, in the sign-off options, for the same reason.
+* 'timestep too small' at a clock edge.
 .include frontend.spice
 .include stimulus.spice
 

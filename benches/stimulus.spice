@@ -7,12 +7,10 @@ vddl vddl 0 {vddl}
 vrefsrc vref_s 0 {vref}
 rrefsrc vref_s vref 1k
 
-* 250 kHz non-overlapping clocks, 5 ns edges, 50 ohm source
-vphi1 phi1_s 0 pulse(0 {vddl} {tphase} 5n 5n {tphase-5n} {4*tphase})
+* 250 kHz non-overlapping clocks and the reset, 5 ns edges, 50 ohm source
+.include clocks.spice
 rphi1 phi1_s phi1 50
-vphi2 phi2_s 0 pulse(0 {vddl} {3*tphase} 5n 5n {tphase-5n} {4*tphase})
 rphi2 phi2_s phi2 50
-vrst rst_s 0 pwl(0 0 0.5u 0 0.505u {vddl})
 rrst rst_s rst_n 50
 
 * lone 16 pF of the unit geometry, charged by a 1 V step, normalises the span

@@ -78,8 +78,8 @@ from a second one. Rows whose test is still to come say so, and the same items s
      - Each full-circuit bench states its reltol from a tenfold check, and the first run is timed
        at it.
      - The header of ``convert`` records the check (1e-4 against 1e-5 moved vout at 2 pF by
-       0.7 uV). The other full-circuit decks use the same tolerance. All runs use trtol 1,
-       without which some transients stop at a clock edge.
+       0.7 uV). The other full-circuit decks use the same tolerance. The clock and reset
+       edges are written in 0.25 ns pieces, without which some transients stop at an edge.
    * - R9
      - Normalising by the Cf that the bench measures hides a wrong Cf and any parasitic added
        in layout.

@@ -8,7 +8,7 @@ The next sign-off run still stopped at ss_cold on the frame toggle's D input and
 
 A third run still lost 5 of the 16 ss_cold mismatch samples of baseline, each on the D input of the frame toggle at a clock edge. Taking that input from the half toggle instead of the toggle's own output moved the trouble but did not end it, and neither did a larger gmin, abstol or wire load. With 5 ns clock edges from the bench instead of 2 ns, the two samples that still stopped ran through. The benches' clock and reset edges are now 5 ns, still behind 50 ohm.
 
-The report of 'trouble' names the first node that fails the Newton test, and that is always a node of the first instance of the sequencer: moving the frame toggle's inverter to the end of the netlist moved the report to the next cell. The trouble is therefore not in the toggle. In the three ss_cold draws that still stopped (seeds 2, 4 and 5, in deck runs of baseline), three changes were each tried:
+The report of 'trouble' names the first node that fails the Newton test, and that is always a node of the first instance of the sequencer: moving the frame toggle's inverter to the end of the netlist moved the report to the next cell. The trouble is therefore not in the toggle, and the report does not say where it is. Three changes were tried on ss_cold baseline decks of seed 4, which stopped at 1.0 us, and of seeds 2 and 5, whose runs with the sign-off options were not finished:
 
 | change | seed 2 | seed 4 | seed 5 |
 |---|---|---|---|
@@ -16,8 +16,19 @@ The report of 'trouble' names the first node that fails the Newton test, and tha
 | gmin 1e-10 | ran, 660.7 / 640.3 uV | ran, 65.9 / 71.4 uV | ran, 62.0 / 52.2 uV |
 | trtol 1 | ran, 66.7 / 47.0 uV | ran, 59.5 / 70.3 uV | ran, 57.4 / 49.3 uV |
 
-(vout - agnd of bank B / bank A.) A gmin of 1e-10 S leaks the held charge and moves the baseline past its limit, so it is no fix. trtol 1, a tighter truncation-error control for gear, ran every draw tried; set in the baseline deck's control block, it then ran all 16 ss_cold samples of `signoff sim ... baseline --corner ss_cold`.
+(vout - agnd of bank B / bank A.) A gmin of 1e-10 S leaks the held charge and moves the baseline past its limit, so it is no fix. With trtol 1 set in the baseline deck, `signoff sim signoff/alkis.toml baseline --corner ss_cold` ran all 16 samples.
 
-The next CI run stopped the same way in nominal runs: convert at ss_cold at the 12 us edge of its second transient, and transfer at tt at the reset edge of its second transient. Both came after `reset`, which reads the deck's .option lines again and drops an option set in the control block, so these ran at trtol 7. Short decks that began at the failing step did not stop, so the failure depends on the whole time-step history. Each of trtol 1 (as an .option line), abstol 1e-9, and moving the sequencer to the end of the netlist let the transfer case through; itl4 50 and a 10 ns maximum step did not, and the maximum step moved the convert failure to 11 us. With trtol 1 the convert case ran through too.
+The next CI run stopped in nominal runs: convert at ss_cold at the 12 us edge of its second transient, and transfer at tt at the reset edge of its second transient. Both came after `reset`, which reads the .option lines again and drops an option set in the control block. With trtol 1 moved into the sign-off options, the CI run after that stopped once more, in transfer at ss_cold at the 3 us edge of its fourth transient, and was ended there.
 
-Fix: trtol = 1 in the sign-off options, so that every run carries it. A transient takes about 1.7 times as long. The variants above spread vout at Cx = 0 over about 8 uV, which is the simulator's floor on the baseline row.
+What the stops have in common: each comes 1.7 to 2.5 ns into a clock or reset edge of 5 ns, when the edge is near the logic threshold, and the step then falls to 2.5e-20 s without Newton converging. itl4 50 gave the same stop at the same time. A 10 ns maximum step, cshunt 0.1 fF, trtol 1 and abstol 1e-9 each moved a stop to another edge or removed it; so did a 5% change of reltol, vntol or rshunt, which shows that the stops depend on the whole history of time steps and that one case passing proves little. cshunt 1 fF moved the baseline by up to 0.23 mV, so the baseline is sensitive to femtofarads on some node, which the drawn core will have to answer.
+
+Counts on 6 us ss_cold mismatch decks of baseline, seeds 1 to 16 (one transient each, after the operating point):
+
+| options and sources | stopped |
+|---|---|
+| sign-off options, clock edges of one straight piece | 2 of 16 |
+| the same with every rppd replaced by an ideal resistor | 2 of 16 |
+| trtol 1 | 0 of 16 |
+| sign-off options, each 5 ns edge in 20 straight pieces (seeds 1 to 32) | STAT_D |
+
+Fix: the benches' clock and reset sources are piecewise-linear ramps of 20 pieces (benches/clocks.spice, written by benches/edges.py), the same waveform, so that ngspice puts a breakpoint every 0.25 ns on each edge and can't take a long step across one. trtol 1 is no longer set.
