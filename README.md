@@ -16,39 +16,29 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them), simulated with the benches of `signoff/alkis.toml`. Nothing comes from the model or an extracted layout yet, because neither is built. No `signoff run` of the present netlist has finished: some full-circuit transients stop with 'timestep too small' at a clock edge, and that item stands open in `signoff/pending` as timestep_stops. The figures come from two runs, named in each table.
+Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them, with estimated wire loads on the sequencer), simulated by `signoff run signoff/alkis.toml` in `.ci/run` on a clean clone, started 2026-12-23 06:28 UTC, which ended in SIGNOFF OPEN after 3932 s. Nothing comes from the model or an extracted layout yet, because neither is built. The rows that are not built yet are listed in `signoff/pending`.
 
-Run A: `.ci/run` on a clean clone, started 2026-12-23 05:12 UTC, with the present netlist and options. It was ended when transfer stopped at ss_cold, so it gave only these rows.
-
-| row | limit | figure | corner |
+| row | limit | worst figure | where |
 |---|---|---|---|
-| function (span at 2 pF, worse bank, normalised by the lone 16 pF) | 118.75 to 131.25 mV | 124.97 / 124.93 / 124.99 mV | tt / ss_cold / ff_hot |
-| vout - agnd at Cx = 0, one transient each | | -0.064 / +0.071 / -0.227 mV | tt / ss_cold / ff_hot |
-| baseline, 14 of 16 mismatch samples (the run ended before the rest) | within +-0.5 mV | -0.031 to -0.101 mV | tt |
-| sensitivity | within +-2 % | -0.009 % | ff_hot (tt and ss_cold not finished) |
-| linearity | 0.2 % of full scale | 0.0005 % | ff_hot |
-
-Run B: the whole `signoff run signoff/alkis.toml`, ended 2026-12-23 02:26 UTC, on the netlist before two later changes (5 ns clock edges in the benches instead of 2 ns, the frame toggle taken from the half toggle) and without trtol 1. It ended in SIGNOFF FAIL because 5 of the 48 baseline runs stopped at ss_cold. The block benches (loops, start-up, noise) and the blocks that they simulate have not changed since.
-
-| row | limit | worst figure | corner |
-|---|---|---|---|
-| function_tt | 118.75 to 131.25 mV | 125.60 mV | tt |
-| function | 118.75 to 131.25 mV | 125.58 to 125.63 mV | all three |
-| sensitivity | within +-2 % | 0.505 % | ff_hot |
-| linearity | 0.2 % of full scale | 0.0020 % | tt |
-| baseline | within +-0.5 mV, 3 sigma of 16 | tt and ff_hot ran; 5 ss_cold samples stopped | |
-| drift | 3 fF | 0.119 fF | tt |
-| drift_mismatch (the project's row, 4 seeds) | 3 fF | 0.163 fF | tt |
-| settling | 0.1 % | 0.0255 % | tt |
+| function_tt | 118.75 to 131.25 mV | 125.61 mV | tt |
+| function | 118.75 to 131.25 mV | 125.57 to 125.63 mV | all three corners |
+| sensitivity | within +-2 % | 0.507 % | ff_hot |
+| linearity | 0.2 % of full scale | 0.0020 % | ss_cold |
+| baseline, 3 sigma of 16 samples | within +-0.5 mV | -0.125 to -0.001 / +0.028 to +0.129 / -0.318 to -0.150 mV | tt / ss_cold / ff_hot |
+| drift | 3 fF | 0.120 fF | tt |
+| drift_mismatch (the project's row, 4 seeds) | 3 fF | 0.249 fF | tt, seed 2 |
+| settling | 0.1 % | 0.0254 % | tt |
 | detector_pm | 55 degrees | 94.7 degrees | ss_cold |
 | ref_buffer_pm | 55 degrees | 74.1 degrees | ff_hot |
 | agnd_buffer_pm | 55 degrees | 70.8 degrees | ff_hot |
 | dse_pm | 55 degrees | 96.0 degrees | ff_hot |
-| startup | 0.95 to 1.05 | 1.000 | all three |
+| startup | 0.95 to 1.05 | 1.000 | all three corners |
 | power | 8 mW | 5.65 mW | tt |
-| noise (stretch) | 2 fF rms | 1.38 to 1.95 fF rms | all three |
-| fault no_startup | caught by startup | caught at tt and ss_cold | |
-| fault bank_b_sample_open | caught by function_tt | 94.2 mV | tt |
+| noise (stretch) | 2 fF rms | 1.38 to 1.95 fF rms | worst at ff_hot |
+| fault no_startup | caught by startup | 3.6e-8 at ss_cold | caught at tt and ss_cold |
+| fault bank_b_sample_open | caught by function_tt | 94.18 mV | tt |
+
+The baseline cells give the mean - 3 sigma and mean + 3 sigma of each corner's 16 samples.
 
 The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis.
 
@@ -96,7 +86,7 @@ The detector and the DSE bring their op-amp's output out twice (out and outf, ao
 | `xschem/` | leaf cells, netlisted by xschem in the build |
 | `spice/` | detector, excitation, DSE and the front end |
 | `rtl/`, `synth/` | the sequencer, its Yosys script and the writer of its transistor-level SPICE netlist |
-| `benches/` | ngspice decks, one a bench, and the fixtures that they include |
+| `benches/` | ngspice decks, one a bench, and the fixtures that they include; `clocks.spice` is written by `edges.py` |
 | `alkis/` | the figure code that turns each deck's readings into the figures the limits name |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the figure code and the netlist writer; `tests/faults/` holds the planted faults |

@@ -20,7 +20,7 @@ The report of 'trouble' names the first node that fails the Newton test, and tha
 
 The next CI run stopped in nominal runs: convert at ss_cold at the 12 us edge of its second transient, and transfer at tt at the reset edge of its second transient. Both came after `reset`, which reads the .option lines again and drops an option set in the control block. With trtol 1 moved into the sign-off options, the CI run after that stopped once more, in transfer at ss_cold at the 3 us edge of its fourth transient, and was ended there.
 
-What the stops have in common: each comes 1.7 to 2.5 ns into a clock or reset edge of 5 ns, when the edge is near the logic threshold, and the step then falls to 2.5e-20 s without Newton converging. itl4 50 gave the same stop at the same time. A 10 ns maximum step, cshunt 0.1 fF, trtol 1 and abstol 1e-9 each moved a stop to another edge or removed it; so did a 5% change of reltol, vntol or rshunt, which shows that the stops depend on the whole history of time steps and that one case passing proves little. cshunt 1 fF moved the baseline by up to 0.23 mV, so the baseline is sensitive to femtofarads on some node, which the drawn core will have to answer.
+What the stops have in common: each comes 1.7 to 2.5 ns into a clock or reset edge of 5 ns, when the edge is near the logic threshold, and the step then falls to 2.5e-20 s without Newton converging. itl4 50 gave the same stop at the same time. A 10 ns maximum step, cshunt 0.1 fF, trtol 1 and abstol 1e-9 each moved a stop to another edge or removed it; so did a change of 5 to 10% in reltol, vntol or rshunt, which shows that the stops depend on the whole history of time steps and that one case passing proves little. cshunt 1 fF moved the baseline by up to 0.23 mV, so the baseline is sensitive to femtofarads on some node, which the drawn core will have to answer.
 
 Counts on 6 us ss_cold mismatch decks of baseline, seeds 1 to 16 (one transient each, after the operating point):
 
@@ -29,6 +29,6 @@ Counts on 6 us ss_cold mismatch decks of baseline, seeds 1 to 16 (one transient 
 | sign-off options, clock edges of one straight piece | 2 of 16 |
 | the same with every rppd replaced by an ideal resistor | 2 of 16 |
 | trtol 1 | 0 of 16 |
-| sign-off options, each 5 ns edge in 20 straight pieces (seeds 1 to 32) | STAT_D |
+| sign-off options, each 5 ns edge in 20 straight pieces (seeds 1 to 32) | 0 of 32 |
 
-Fix: the benches' clock and reset sources are piecewise-linear ramps of 20 pieces (benches/clocks.spice, written by benches/edges.py), the same waveform, so that ngspice puts a breakpoint every 0.25 ns on each edge and can't take a long step across one. trtol 1 is no longer set.
+Fix: the benches' clock and reset sources are piecewise-linear ramps of 20 pieces (benches/clocks.spice, written by benches/edges.py), the same waveform, so that ngspice puts a breakpoint every 0.25 ns on each edge and can't take a long step across one. trtol 1 is no longer set. The next `.ci/run` on a clean clone (2026-12-23 06:28 UTC) ran every transient of every row through, with none stopped.
