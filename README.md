@@ -16,7 +16,7 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them, with estimated wire loads on the sequencer), simulated by `signoff run signoff/alkis.toml` in `.ci/run` on a clean clone, started 2026-12-23 06:28 UTC, which ended in SIGNOFF OPEN after 3932 s. Nothing comes from the model or an extracted layout yet, because neither is built. The rows that are not built yet are listed in `signoff/pending`.
+Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them, with estimated wire loads on the sequencer), simulated by `signoff run signoff/alkis.toml` in `.ci/run` on a clean clone, started 2026-12-23 06:28 UTC, which ended in SIGNOFF OPEN after 3932 s. Nothing comes from the model or an extracted layout yet, because neither is built. The rows that are not built yet are listed in `signoff/pending`, with one open measurement item: the reading of the lone 16 pF that normalises function and sensitivity moves by about 0.5 % with the time step (`doc/failures/reference-charge-step.md`).
 
 | row | limit | worst figure | where |
 |---|---|---|---|
