@@ -3,28 +3,55 @@ export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON ?= python3
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice) build/sequencer.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test signoff check convert powerup clean
+.PHONY: all netlists layout layout-png test signoff check convert powerup crossings clean
 
 all: netlists
 
-netlists: $(NETLISTS) benches/clocks.spice
+netlists: $(NETLISTS) benches/clocks.spice build/layout/alkis_core.gds
+
+layout: build/layout/alkis_core.gds
 
 # committed, and written again only when its generator changes
 benches/clocks.spice: benches/edges.py
 	$(PYTHON) benches/edges.py $@
 
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
+
 # xschem writes the top cell's .subckt lines as comments; ngspice wants them plain
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/xschem -N $*.raw $< > build/xschem/$*.log 2>&1
+	$(XSCHEM) -o $(CURDIR)/build/xschem -N $*.raw $< > build/xschem/$*.log 2>&1
 	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/xschem/$*.raw > $@
 	rm -f build/xschem/$*.raw
+
+# The core netlists its op-amps and Cf pair from their own sheets. It is drawn, so its wiring
+# comes from the extraction and the estimated wire loads of those sheets are left out.
+build/xschem/alkis_core.spice: xschem/alkis_core.sch xschem/ota_miller.sch xschem/ota_miller.sym xschem/cf_pair.sch xschem/cf_pair.sym
+	@mkdir -p build/xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem -N alkis_core.raw $< > build/xschem/alkis_core.log 2>&1
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /cparasitic/d' build/xschem/alkis_core.raw > $@
+	rm -f build/xschem/alkis_core.raw
+
+# Magic names the GDS top cell after the path unless it saves from the output folder, and
+# it writes rppd without the EXTBlock layer that the kit's deck wants, which extblock.py adds.
+build/layout/alkis_core.gds: layout/alkis_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alkis_core.tcl < /dev/null > alkis_core.log 2>&1
+	@grep -q "^DRAWN alkis_core" build/layout/alkis_core.log || { tail -n 20 build/layout/alkis_core.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# committed picture of the layout
+layout-png: build/layout/alkis_core.gds
+	klayout -zz -r layout/render.py -rd gds=build/layout/alkis_core.gds -rd png=doc/alkis_core_layout.png
 
 build/sequencer.json build/sequencer.v: rtl/sequencer.sv synth/sequencer.tcl
 	@mkdir -p build
@@ -36,15 +63,21 @@ build/sequencer.spice: build/sequencer.json synth/spice_netlist.py
 test: netlists
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
+# The configurations run side by side, each into its own log, and each verdict is checked.
 signoff: netlists
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
-	  status=$${PIPESTATUS[0]}; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	  [ $$status -eq 0 ] || exit $$status; \
-	done
-	@echo "== pending"; cat signoff/pending
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config (log $$log)"; \
+	  { signoff run $$config > $$log 2>&1; echo "exit status $$?" >> $$log; } & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; cat $$log; \
+	  tail -n 1 $$log | grep -q '^exit status 0$$' || failed=1; \
+	  tail -n 2 $$log | head -n 1 | grep -Eq '^SIGNOFF (PASS|OPEN)' || failed=1; \
+	done; \
+	echo "== pending"; cat signoff/pending; \
+	exit $$failed
 
 check: test signoff
 
@@ -54,6 +87,15 @@ convert: netlists
 
 clean:
 	rm -rf build
+
+# Each block's shortest bench and convert at the crossings of the ranges, outside CI. The
+# locked corners run too, for the baseline at both supplies of each process.
+CROSSING_CORNERS := ss_3v0_cold_bcs,ff_3v0_hot,ff_3v6_hot_wcs,sf_3v0_hot,fs_3v0_hot,ss_3v6_cold,sf_3v6_hot,fs_3v6_hot,tt_3v0,tt_3v6,tt,ss_cold,ff_hot
+CROSSINGS_RUN := signoff sim crossings/crossings.toml convert loop dse_loop buffer_loop startup --corner $(CROSSING_CORNERS) -j 6 --out build/crossings
+crossings: netlists
+	$(CROSSINGS_RUN) > build/crossings.log 2>&1; echo "signoff sim exit status $$?" >> build/crossings.log
+	tail -n 1 build/crossings.log
+	PYTHONPATH=. $(PYTHON) crossings/table.py build/crossings "$(CROSSINGS_RUN)" build/crossings.log > doc/crossings.md
 
 # power-up with vdd before vddl and a late reset, at typical
 powerup: netlists

@@ -73,10 +73,15 @@ def worst(figures, target=0.0):
     return max(figures, key=lambda value: abs(value - target))
 
 
+SENSE_PF = 100.0  # csense in benches/stimulus.spice
+
+
 def cref_pf(values):
-    """The lone 16 pF reference, from the charge of its 1 V step (integral of the source current)."""
-    (charge,) = need(values, "cref16_q")
-    capacitance = abs(charge) * 1e12
+    """The lone 16 pF reference, from the charge that it shares with the sense capacitor in series."""
+    sense, across = need(values, "cref16_vs", "cref16_vc")
+    if not across > 0:
+        raise FigureError(f"the reference capacitor holds {across} V, not a charged step")
+    capacitance = SENSE_PF * sense / across
     if not 8.0 < capacitance < 32.0:
         raise FigureError(f"the reference capacitor reads {capacitance:.3f} pF, not near 16 pF")
     return capacitance
@@ -106,9 +111,22 @@ def convert(values):
         figures["agnd_dist_cd1_uv"] = (ct1 - az1) * 1e6
         figures["agnd_dist_cd2_uv"] = (ct2 - az2) * 1e6
     if "hold_t2" in values:
-        early, late = need(values, "hold_t2", "hold_t4")
-        figures["vout_droop_uv"] = (late - early) * 1e6
+        figures |= hold(values)
     return figures
+
+
+def hold(values):
+    """How far vout - agnd moves while it holds one result, at the ends of the phases and at any time."""
+    ends = need(values, "hold_t2", "hold_t3", "hold_t4", "hold_t1")
+    highest, lowest = need(values, "hold_max", "hold_min")
+    late_high = max(need(values, "late_max3", "late_max4", "late_max1"))
+    late_low = min(need(values, "late_min3", "late_min4", "late_min1"))
+    return {
+        "vout_late_pct_fs": (late_high - late_low) * 1e3 / FULL_SCALE_MV * 100,
+        "vout_droop_uv": (ends[2] - ends[0]) * 1e6,
+        "vout_hold_pct_fs": (max(ends) - min(ends)) * 1e3 / FULL_SCALE_MV * 100,
+        "vout_excursion_pct_fs": (highest - lowest) * 1e3 / FULL_SCALE_MV * 100,
+    }
 
 
 TIMING_EDGE = 11e-6  # the phi2 edge of frame 3 at which the convert bench times the gates
@@ -134,6 +152,8 @@ def gate_timing(values, edge=TIMING_EDGE):
         "open_off_ns": max(times("open", "off")),
         "close_start_ns": min(times("close", "start")),
         "close_on_ns": max(times("close", "on")),
+        "group_gap_ns": min(min(times("open", "start")) - max(times("crit", "off")),
+                            min(times("close", "start")) - max(times("open", "off"))),
     }
 
 
@@ -166,6 +186,16 @@ def transfer(values):
         inls.append(inl)
     figures["sens_err_pct"] = worst(errors)
     figures["inl_pct_fs"] = max(inls)
+    return figures
+
+
+def two_point(values):
+    """Sensitivity error from the two ends of the range, for the core's own configuration."""
+    spans = convert(values)
+    errors = [(spans[f"span_{bank}_mv"] / FULL_SCALE_MV - 1) * 100 for bank in BANKS]
+    figures = {f"sens_err_{bank}_pct": error for bank, error in zip(BANKS, errors)}
+    figures["sens_err_pct"] = worst(errors)
+    figures["cref_pf"] = spans["cref_pf"]
     return figures
 
 
@@ -233,15 +263,36 @@ def noise(values):
     return {"noise_frame_uv": math.sqrt(frame) * 1e6, "noise_ff": averaged / (SENSITIVITY_MV_PER_PF * 1e-3) * 1e3}
 
 
+def powerup(values):
+    """The first full result after a late reset against the fourth, as a share of full scale."""
+    frames = need(values, "vout_frame1", "vout_frame2", "vout_frame3", "vout_frame4")
+    peaks = need(values, "iref_peak", "idet_peak")
+    return {
+        "first_result_err_pct": abs(frames[1] - frames[3]) * 1e3 / FULL_SCALE_MV * 100,
+        "iref_peak_ma": peaks[0] * 1e3,
+        "idet_peak_ma": peaks[1] * 1e3,
+    }
+
+
+def tenframes(values):
+    """Spread of vout over frames 2 to 10, which a start that left the circuit unsettled would widen."""
+    frames = need(values, *(f"vout_frame{frame}" for frame in range(2, 11)))
+    return {"frame_spread_uv": (max(frames) - min(frames)) * 1e6,
+            "late_spread_uv": (max(frames[1:]) - min(frames[1:])) * 1e6}
+
+
 BENCHES = {
     "convert": convert,
     "transfer": transfer,
+    "two_point": two_point,
     "baseline": baseline,
     "drift": drift,
     "settling": settling,
     "loop": lambda values: least_margin(values, "pm_loop_", "pm_deg"),
     "dse_loop": lambda values: least_margin(values, "pm_loop_", "pm_deg"),
     "noise": noise,
+    "powerup": powerup,
+    "tenframes": tenframes,
     "buffer_loop": lambda values: least_margin(values, "pm_loop_ref_", "pm_ref_deg") | least_margin(values, "pm_loop_agnd_", "pm_agnd_deg"),
 }
 

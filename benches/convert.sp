@@ -8,10 +8,12 @@ ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, four frames each
 * where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
-save v(vout) v(agnd) v(vdd) i(vref16) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh) v(xdut.gt2)
+save v(vout) v(agnd) v(vdd) v(cref) v(cref_lo) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh) v(xdut.gt2)
 + v(xdut.gco1) v(xdut.gfb2) v(xdut.gel) v(xdut.gt3) v(xdut.agcd)
 tran 20n 16u 0 20n
-meas tran cref16_q integ i(vref16) from=0.2u to=0.9u
+let cref16_across = v(cref) - v(cref_lo)
+meas tran cref16_vs find v(cref_lo) at=0.9u
+meas tran cref16_vc find cref16_across at=0.9u
 let vdiff = v(vout) - v(agnd)
 meas tran vout0_b find vdiff at=11.99u
 meas tran vout0_a find vdiff at=15.99u
@@ -47,8 +49,20 @@ meas tran agnd_ct2 find v(xdut.agcd) at=9.99u
 meas tran agnd_az1 find v(xdut.agcd) at=10.99u
 meas tran agnd_ct1 find v(xdut.agcd) at=11.99u
 
-* vout held from the end of T2 to the end of T4 of frame 3
+* the result of frame 2 on vout at the end of each phase, from T2 of frame 3 to T1 of frame 4,
+* and its largest excursion in that time
 meas tran hold_t2 find vdiff at=10.99u
+meas tran hold_t3 find vdiff at=11.99u
 meas tran hold_t4 find vdiff at=12.99u
+meas tran hold_t1 find vdiff at=13.99u
+meas tran hold_max max vdiff from=10.99u to=13.99u
+meas tran hold_min min vdiff from=10.99u to=13.99u
+* the same in the last 0.2 us of T3, T4 and T1, where a next stage samples
+meas tran late_max3 max vdiff from=11.79u to=11.99u
+meas tran late_min3 min vdiff from=11.79u to=11.99u
+meas tran late_max4 max vdiff from=12.79u to=12.99u
+meas tran late_min4 min vdiff from=12.79u to=12.99u
+meas tran late_max1 max vdiff from=13.79u to=13.99u
+meas tran late_min1 min vdiff from=13.79u to=13.99u
 .endc
 .end

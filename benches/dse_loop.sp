@@ -3,6 +3,7 @@ ALKIS dse_loop: phase margin of the DSE op-amp in transfer and in auto-zero, Tia
 * operating point fails without it. It moves nothing in an AC or noise analysis.
 .options rshunt=1e12
 .include ../spice/dse.spice
+.include ../spice/decoupling.spice
 .include ../build/xschem/ota_miller.spice
 .include ../build/xschem/ota_buffer.spice
 .include ../build/xschem/bias.spice
@@ -15,10 +16,10 @@ vrefsrc vref_s 0 {vref}
 rrefsrc vref_s vref 1k
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 bias
 xagnd vdd 0 vref agnd ib5 ota_buffer
-xdec agnd 0 cap_cmim w=258u l=258u
+xdec agnd 0 decoupling_agnd
 
 * detector outputs held at agnd, vout on its load
-xdse vdd 0 agnd agnd agnd vout amp fbk ib3 gdz gdzo gcfz gcfo 0 0 0 0 gon 0 gtra 0
+xdse vdd 0 agnd agnd agnd vout amp fbk ib3 gdz gdzo gdz gcfz gcfo 0 0 0 0 gon 0 gtra 0
 + 0 0 0 0 0 0 0 0 dse
 cload vout 0 10p
 

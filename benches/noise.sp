@@ -5,12 +5,12 @@ ALKIS noise: .noise of a detector in charge transfer and in auto-zero, of a DSE 
 * An estimate: ngspice has no periodic noise analysis, so each sampled configuration is run as
 * a stationary .noise from 10 kHz up, where correlated double sampling no longer cancels it, and
 * alkis.figures folds the integrated figures into one frame and averages 25 frames (5 kHz).
-.include ../spice/detector.spice
 .include ../spice/dse.spice
+.include ../spice/decoupling.spice
 .include ../build/xschem/ota_miller.spice
 .include ../build/xschem/ota_buffer.spice
 .include ../build/xschem/bias.spice
-.include ../build/xschem/cf_pair.spice
+.include ../build/xschem/alkis_core.spice
 .include electrodes.spice
 
 .param sfb=0 sca=0 sco=1 ssn=1
@@ -21,12 +21,10 @@ vrefsrc vref_s 0 {vref} ac 1
 rrefsrc vref_s vref 1k
 xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 bias
 xagnd vdd 0 vref agnd ib5 ota_buffer
-xdec agnd 0 cap_cmim w=258u l=258u
+xdec agnd 0 decoupling_agnd
 
-* detector on the electrodes at 2 pF, state set by the gate parameters
-xcd vdd 0 agnd det out out ib1 gfb gca gco gsn cfa cfb detector
-xcf cfa cfb cfa2 cfb2 cf_pair
-rcf2 cfa2 cfb2 1k
+* CD1 on the electrodes at 2 pF, state set by the gate parameters, CD2 in reset off det
+xcore vdd 0 agnd det ib1 ib2 gfb gca gco gsn vdd 0 vdd 0 out out out2 out2 cfa cfa2 alkis_core
 xel exc det electrodes cx=2p
 vexc exc 0 0
 vfb gfb 0 {sfb*vdd}
@@ -43,7 +41,7 @@ xcs pa pb cap_cmim w=36.5u l=36.5u
 xsmp agnd vdd pb 0 sg13_hv_nmos w=2u l=0.45u
 
 * DSE transferring bank A, inputs on agnd
-xdse vdd 0 agnd agnd agnd vout dao dao ib3 0 vdd 0 vdd 0 0 0 0 vdd 0 vdd 0
+xdse vdd 0 agnd agnd agnd vout dao dao ib3 0 vdd 0 0 vdd 0 0 0 0 vdd 0 vdd 0
 + 0 0 0 0 0 0 0 0 dse
 cload vout 0 10p
 rdse dao xdse.ai 10G

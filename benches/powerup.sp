@@ -2,7 +2,7 @@ ALKIS powerup: vdd up before vddl, rst_n released late, Cx = 2 pF
 * vdd ramps in 5 us while vddl is still at 0 V, so every level shifter settles at random.
 * vddl follows at 8 to 10 us and rst_n rises at 14 us, so the first frame starts at the
 * phi1 edge of 17 us. The bench prints vout at the end of T3 of the first four frames and
-* the largest current out of the REF buffer and through the det switches.
+* the largest current out of the REF buffer and into det.
 .include frontend.spice
 .param cx=2p tphase=1u
 
@@ -21,8 +21,7 @@ rrst rst_s rst_n 50
 * where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
-save v(vout) v(agnd) @n.xdut.xexc.xeh.nsg13_hv_nmos[ids] @n.xdut.xexc.xel.nsg13_hv_nmos[ids]
-+ @n.xdut.xcd1.xsn.nsg13_hv_nmos[ids] @n.xdut.xcd2.xsn.nsg13_hv_nmos[ids]
+save v(vout) v(agnd) @n.xdut.xexc.xeh.nsg13_hv_nmos[ids] i(vdet)
 tran 20n 33u 0 20n
 let vdiff = v(vout) - v(agnd)
 meas tran vout_frame1 find vdiff at=19.99u
@@ -30,7 +29,7 @@ meas tran vout_frame2 find vdiff at=23.99u
 meas tran vout_frame3 find vdiff at=27.99u
 meas tran vout_frame4 find vdiff at=31.99u
 let iref_out = abs(@n.xdut.xexc.xeh.nsg13_hv_nmos[ids])
-let idet = abs(@n.xdut.xcd1.xsn.nsg13_hv_nmos[ids]) + abs(@n.xdut.xcd2.xsn.nsg13_hv_nmos[ids])
+let idet = abs(i(vdet))
 meas tran iref_peak max iref_out from=0 to=33u
 meas tran idet_peak max idet from=0 to=33u
 meas tran iref_peak_reset max iref_out from=0 to=17u

@@ -6,7 +6,7 @@ ALKIS transfer: vout at Cx = 0, 0.5, 1, 1.5 and 2 pF from rst_n, both DSE banks
 * where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
-save v(vout) v(agnd) i(vref16)
+save v(vout) v(agnd) v(cref) v(cref_lo)
 let step = 0
 foreach value 0 0.5p 1p 1.5p 2p
   alterparam cx=$value
@@ -17,6 +17,8 @@ foreach value 0 0.5p 1p 1.5p 2p
   meas tran vstep{$&step}_a find vdiff at=15.99u
   let step = step + 1
 end
-meas tran cref16_q integ i(vref16) from=0.2u to=0.9u
+let cref16_across = v(cref) - v(cref_lo)
+meas tran cref16_vs find v(cref_lo) at=0.9u
+meas tran cref16_vc find cref16_across at=0.9u
 .endc
 .end

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification for faults that a concrete case can show. Each
 finding below has its failing case, how bad it is, the fix that the design carries, and the test
 or run in this project that covers it. R1 to R12 came from the first review of the plan, C1 to C3
-from a second one. Rows whose test is still to come say so, and the same items stand in
+from a second one, V1 to V7 from the review of the first conversion, and W1, W2 and W5 from the
+review of the plan for the drawn core. Rows whose test is still to come say so, and the same items stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -131,3 +132,53 @@ from a second one. Rows whose test is still to come say so, and the same items s
      - A 10 pF offset-storage capacitor sits between the summing node and the op-amp input and is
        charged in T4 with the summing node on agnd. CF is cleared with both plates on agnd.
      - ``baseline`` with mismatch, ``dse_loop`` and ``noise`` include the capacitor.
+   * - V1
+     - The lone 16 pF that normalises function and sensitivity was read by integrating its source current over a ramp, which read 16.129 pF at tt with 20 ns steps against 16.034 pF by AC, so both rows read about 0.6 % high.
+     - inside the margins, but a simulator error in two binding rows
+     - The units share their charge with a 100 pF sense capacitor in series, and C is read from the two voltages once the ramp has ended, which holds whatever the time step.
+     - The header of ``benches/stimulus.spice`` records the check: 16.03373 pF with 20, 5 and 1 ns steps and 16.03372 pF by AC. ``convert`` prints cref_pf.
+   * - V2
+     - vout moved by up to 1 % of full scale from the end of T2 to the end of T4, when the output switch opened for the DSE's auto-zero, and it was not settled until the end of T1.
+     - breaks the output for a next stage that samples in T4 or T1
+     - The output switch closes in T2 and T3 only, from a critical-group shifter of its own, is halved with a dummy on vout, and a 20 pF hold capacitor on agnd keeps vout - agnd while agnd settles.
+     - The project's row ``vout_hold`` (0.1 % of full scale at every corner) from ``convert``, which also prints the excursion between the phase ends. Failure note 'vout did not hold its result through the frame'.
+   * - V3
+     - The baseline moves with the supply, by about -0.45 mV per volt, which makes ff_hot the weakest baseline margin.
+     - costs margin on a binding row
+     - A run at tt with 3.0 and 3.6 V split vout into the detectors' part, formed from their sampled outputs, and the DSE's own: the detectors' difference moved from +1.5 to -2.5 uV, the DSE's from +51 to -188 uV. The term is the charge that the DSE's switches put on its summing node, which scales with the gate swing. The core's layout keeps the two halves mirrored, so that the detectors' part stays small. The DSE stays schematic, and its term was not reduced.
+     - The crossings table gives the baseline at 3.0 and 3.6 V at each process corner; ``baseline`` holds the row.
+   * - V4
+     - The gap from the critical group's off to the opening group's start is 10.3 ns at tt but 6.7 ns at ff_hot, and nothing held it.
+     - a break-before-make order that could be lost unnoticed
+     - None needed in the circuit.
+     - The project's row ``group_gap`` (3 ns or more at every corner) from the gate timing that ``convert`` prints.
+   * - V5
+     - Every full-circuit bench reached its operating point only through ngspice's transient fallback, which costs about as much as the run itself.
+     - costs CI time
+     - Not fixed in the circuit. The ten-frame run is kept as the run that covers it, and the configurations run side by side to keep CI within its time.
+     - ``signoff sim signoff/alkis.toml tenframes --corner tt`` on the extracted core: at 2 pF, frames 4 to 10 read within 4.2 uV (the two banks differ by that much), frame 3, which the rows read for bank B, 17 uV below the later bank-B frames, and frame 2, the result of the first frame after rst_n, 1.4 mV low.
+   * - V6
+     - The power-up run (R3, R12) was not held by any row, and with the core extracted the det switches' own currents no longer exist.
+     - a failure at power-up could go unseen
+     - ``powerup`` reads the det current through a 0 V source outside the core (``vdet`` in ``benches/frontend.spice``).
+     - The project's row ``powerup`` at tt: the first full result after a late reset within 0.1 % of full scale of the fourth.
+   * - V7
+     - The buffers' 20 pF and the 100 pF and 50 pF decoupling were single cap_cmim devices of 13,225 to 66,564 um2, and the DSE's 10 pF 6,659 um2, against the 5,625 um2 a device of rule MIM.g.
+     - can't be drawn as simulated
+     - Each is split into units of the same total within 0.01 %, one instance a unit: 4 x 57.47 um in ota_buffer, 16 x 64.46 um and 8 x 64.52 um in ``spice/decoupling.spice``, 2 x 57.68 um for the DSE's offset storage.
+     - Every full-circuit bench and ``buffer_loop``, ``dse_loop``, ``loop`` and ``noise`` simulate the split units.
+   * - W1
+     - The flat extracted core would merge out and outf and hide the Cf top plates, so the detector loops could not be broken, or would stay on the schematic unnoticed.
+     - a binding row can't be measured on the drawn core
+     - The core brings out out1, outf1, out2, outf2, cfa1 and cfa2 as ports, and every bench instantiates the core. The detector's own SPICE file is gone.
+     - ``loop`` on the extracted core, eight loops, the least held to detector_pm.
+   * - W2
+     - The analog configuration's transfer, the model's transistor runs and the faults add whole transfer-length runs in series.
+     - breaks the CI time aim
+     - The core's configuration runs a two-point bench (the ``convert`` deck with its own figure code), and the configurations run side by side.
+     - The CI time table in the README.
+   * - W5
+     - The power-up bench read the det switches' device currents, which the flat extraction renames.
+     - the power-up case can't run on the drawn core
+     - The det current is read through a 0 V source outside the core.
+     - The project's row ``powerup`` on the extracted core.

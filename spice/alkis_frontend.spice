@@ -6,7 +6,8 @@ xseq vddl vss phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel t
 * critical group: slow fall from the edge
 xlfb1 vddl vdd vss fb1 gfb1 nfb1 level_shifter_critical
 xlfb2 vddl vdd vss fb2 gfb2 nfb2 level_shifter_critical
-xldz vddl vdd vss dz gdz gdzo level_shifter_critical
+xldz vddl vdd vss dz gdz ndz level_shifter_critical
+xlout vddl vdd vss sn gout goutb level_shifter_critical
 xlsa1 vddl vdd vss smpa1 gsa1 nsa1 level_shifter_critical
 xlsa2 vddl vdd vss smpa2 gsa2 nsa2 level_shifter_critical
 xlsa3 vddl vdd vss smpa3 gsa3 nsa3 level_shifter_critical
@@ -39,15 +40,14 @@ xbias vdd vss ib1 ib2 ib3 ib4 ib5 ib6 bias
 xref vdd vss vref ref ib4 ota_buffer
 xagnd vdd vss vref agnd ib5 ota_buffer
 xagcd vdd vss vref agcd ib6 ota_buffer
-xdec agnd vss cap_cmim w=258u l=258u
-xdeccd agcd vss cap_cmim w=182.6u l=182.6u
+xdec agnd vss decoupling_agnd
+xdeccd agcd vss decoupling_agcd
 
 * signal path
 xexc vss ref exc geh gel excitation
-xcd1 vdd vss agcd det out1 out1 ib1 gfb1 gca1 gco1 gsn1 cfa1 cfb1 detector
-xcd2 vdd vss agcd det out2 out2 ib2 gfb2 gca2 gco2 gsn2 cfa2 cfb2 detector
-xcf cfa1 cfb1 cfa2 cfb2 cf_pair
-xdse vdd vss agnd out1 out2 vout dao dao ib3 gdz gdzo gcfz gcfo gt1 gt2 gt3 gt4 gsela gselb gtra gtrb
+* the drawn core: both detectors and the feedback pair, each output joined to its feedback side
+xcore vdd vss agcd det ib1 ib2 gfb1 gca1 gco1 gsn1 gfb2 gca2 gco2 gsn2 out1 out1 out2 out2 cfa1 cfa2 alkis_core
+xdse vdd vss agnd out1 out2 vout dao dao ib3 gdz gout goutb gcfz gcfo gt1 gt2 gt3 gt4 gsela gselb gtra gtrb
 + gsa1 gsa2 gsa3 gsa4 gsb1 gsb2 gsb3 gsb4 dse
 
 * wire loads

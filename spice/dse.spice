@@ -2,12 +2,13 @@
 * Two banks of four 2 pF sampling capacitors take alternate frames. Capacitors 1 and 2
 * of a bank sample out2 in T1 and T2 and are transferred inverting, 3 and 4 sample out1
 * in T3 and T4 and are transferred non-inverting, so vout - agnd = (Cs/CF) times the sum.
-.subckt dse vdd vss agnd out1 out2 vout ao aof ibias dz dzo cfz cfo trk1 trk2 trk3 trk4
+.subckt dse vdd vss agnd out1 out2 vout ao aof ibias dz outs outd cfz cfo trk1 trk2 trk3 trk4
 + sela selb tra trb smp1a smp2a smp3a smp4a smp1b smp2b smp3b smp4b
 xamp vdd vss agnd ai ao ibias vdd ota_miller
 
-* offset storage, 10 pF, bottom plate on the summing node
-xcos ai sum cap_cmim w=81.6u l=81.6u
+* offset storage, 10 pF in two units, bottom plates on the summing node
+xcos1 ai sum cap_cmim w=57.68u l=57.68u
+xcos2 ai sum cap_cmim w=57.68u l=57.68u
 
 * auto-zero in T4: op-amp at unity gain, summing node on agnd
 xaz1 aof dz ai vss sg13_hv_nmos w=2u l=0.45u
@@ -29,8 +30,20 @@ xdum3 sum cfz sum vss sg13_hv_nmos w=0.94u l=0.45u
 xdum4 sum cfz sum vss sg13_hv_nmos w=0.94u l=0.45u
 xcfo aof cfo cfr vss sg13_hv_nmos w=4u l=0.45u
 
-* output switch, open in T4 so that vout stays on its load
-xout aof dzo vout vss sg13_hv_nmos w=4u l=0.45u
+* output switch, closed in T2 and T3 only
+* vout takes the new result once the transfer of T1 has settled and holds it on its load
+* through T4 and T1, while the op-amp is auto-zeroed and transfers the next bank. The dummy
+* on vout, half the width and driven the other way, takes back most of the channel charge.
+xout aof outs vout vss sg13_hv_nmos w=2u l=0.45u
+xoutd vout outd vout vss sg13_hv_nmos w=1u l=0.45u
+
+* hold capacitor, 20 pF in four units on agnd
+* While the switch is open, agnd still settles from the DSE's own auto-zero and transfer, and
+* vout must follow it, since the next stage reads vout - agnd.
+xch1 vout agnd cap_cmim w=57.47u l=57.47u
+xch2 vout agnd cap_cmim w=57.47u l=57.47u
+xch3 vout agnd cap_cmim w=57.47u l=57.47u
+xch4 vout agnd cap_cmim w=57.47u l=57.47u
 
 * tracking, shared by the banks
 xtrk1 out2 trk1 t1 vss sg13_hv_nmos w=4u l=0.45u

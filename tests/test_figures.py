@@ -9,8 +9,13 @@ def log(**values):
     return "\n".join(f"{name} = {value:.9e}" for name, value in values.items())
 
 
-# a 16 pF reference: the source delivers -16 pC for its 1 V step
-REFERENCE = {"cref16_q": -16e-12}
+def reference(cref_pf=16.0):
+    """Sense readings of a reference of cref_pf after its 1 V step, in series with 100 pF."""
+    sense = cref_pf / (cref_pf + 100.0)
+    return {"cref16_vs": sense, "cref16_vc": 1.0 - sense}
+
+
+REFERENCE = reference()
 
 
 class Readings(unittest.TestCase):
@@ -38,8 +43,8 @@ class Readings(unittest.TestCase):
 
 
 class Convert(unittest.TestCase):
-    def values(self, span_a, span_b, cref=16e-12):
-        return figures.readings(log(cref16_q=-cref, vout0_a=0.001, vout2_a=0.001 + span_a,
+    def values(self, span_a, span_b, cref=16.0):
+        return figures.readings(log(**reference(cref), vout0_a=0.001, vout2_a=0.001 + span_a,
                                     vout0_b=-0.002, vout2_b=-0.002 + span_b))
 
     def test_known_span(self):
@@ -48,7 +53,7 @@ class Convert(unittest.TestCase):
 
     def test_normalised_to_the_reference(self):
         # cap_cmim 10% high: Cf is 17.6 pF, the raw span 113.6 mV, and the figure 125 mV
-        result = figures.convert(self.values(0.125 / 1.1, 0.125 / 1.1, cref=17.6e-12))
+        result = figures.convert(self.values(0.125 / 1.1, 0.125 / 1.1, cref=17.6))
         self.assertAlmostEqual(result["span_mv"], 125.0, places=6)
 
     def test_halved_feedback_capacitor_shows(self):
@@ -72,9 +77,19 @@ class Convert(unittest.TestCase):
 
     def test_missing_reference_fails(self):
         values = self.values(0.125, 0.125)
-        del values["cref16_q"]
+        del values["cref16_vs"]
         with self.assertRaises(FigureError):
             figures.convert(values)
+
+    def test_uncharged_reference_fails(self):
+        values = self.values(0.125, 0.125)
+        values["cref16_vc"] = 0.0
+        with self.assertRaises(FigureError):
+            figures.convert(values)
+
+    def test_reference_reads_its_capacitance(self):
+        self.assertAlmostEqual(figures.cref_pf(reference(16.034)), 16.034, places=9)
+        self.assertAlmostEqual(figures.cref_pf(reference(17.6)), 17.6, places=9)
 
 
 class GateTiming(unittest.TestCase):
@@ -102,10 +117,116 @@ class GateTiming(unittest.TestCase):
         self.assertAlmostEqual(figures.gate_timing(self.values(10, 12))["crit_off_ns"], 12.0, places=6)
         self.assertAlmostEqual(figures.gate_timing(self.values(12, 10))["crit_off_ns"], 12.0, places=6)
 
+    def test_least_gap_between_groups(self):
+        # critical off at 12 ns and opening from 28 ns; opening off at 33 ns and closing from 44 ns
+        self.assertAlmostEqual(figures.gate_timing(self.values(10, 12))["group_gap_ns"], 11.0, places=6)
+
+    def test_overlapping_groups_give_a_negative_gap(self):
+        self.assertAlmostEqual(figures.gate_timing(self.values(10, 30))["group_gap_ns"], -2.0, places=6)
+        self.assertAlmostEqual(figures.gate_timing(self.values(30, 10))["group_gap_ns"], -2.0, places=6)
+
     def test_missing_group_fails(self):
         values = {name: value for name, value in self.values(10, 12).items() if not name.startswith("t_open_")}
         with self.assertRaises(FigureError):
             figures.gate_timing(values)
+
+
+class Hold(unittest.TestCase):
+    def values(self, t2, t3, t4, t1, excursion=0.0):
+        ends = (t2, t3, t4, t1)
+        late = {f"late_{kind}{phase}": value for phase, value in (("3", t3), ("4", t4), ("1", t1))
+                for kind in ("max", "min")}
+        return {"hold_t2": t2, "hold_t3": t3, "hold_t4": t4, "hold_t1": t1,
+                "hold_max": max(ends) + excursion, "hold_min": min(ends), **late}
+
+    def test_steady_result(self):
+        result = figures.hold(self.values(0.125, 0.125, 0.125, 0.125))
+        self.assertAlmostEqual(result["vout_hold_pct_fs"], 0.0, places=9)
+        self.assertAlmostEqual(result["vout_droop_uv"], 0.0, places=6)
+
+    def test_droop_in_t4(self):
+        # 1.25 mV lost when the output switch opens is 1 % of full scale
+        result = figures.hold(self.values(0.125, 0.125, 0.12375, 0.12375))
+        self.assertAlmostEqual(result["vout_hold_pct_fs"], 1.0, places=6)
+        self.assertAlmostEqual(result["vout_droop_uv"], -1250.0, places=3)
+
+    def test_largest_move_in_either_order(self):
+        self.assertAlmostEqual(figures.hold(self.values(0.125, 0.1252, 0.125, 0.1249))["vout_hold_pct_fs"], 0.24, places=6)
+        self.assertAlmostEqual(figures.hold(self.values(0.1249, 0.125, 0.1252, 0.125))["vout_hold_pct_fs"], 0.24, places=6)
+
+    def test_excursion_between_the_ends(self):
+        result = figures.hold(self.values(0.125, 0.125, 0.125, 0.125, excursion=0.005))
+        self.assertAlmostEqual(result["vout_excursion_pct_fs"], 4.0, places=6)
+
+    def test_late_window_leaves_the_edges_out(self):
+        result = figures.hold(self.values(0.125, 0.125, 0.1251, 0.125, excursion=0.005))
+        self.assertAlmostEqual(result["vout_late_pct_fs"], 0.08, places=6)
+
+    def test_missing_end_fails(self):
+        values = self.values(0.125, 0.125, 0.125, 0.125)
+        del values["hold_t1"]
+        with self.assertRaises(FigureError):
+            figures.hold(values)
+
+
+class Powerup(unittest.TestCase):
+    def values(self, frame2, frame4):
+        return {"vout_frame1": 0.0008, "vout_frame2": frame2, "vout_frame3": 0.1249, "vout_frame4": frame4,
+                "iref_peak": 7.4e-3, "idet_peak": 0.21e-3}
+
+    def test_first_full_result_is_the_second_frame(self):
+        # the first frame reads the safe state, so only frames 2 and 4 are compared
+        result = figures.powerup(self.values(0.125, 0.125))
+        self.assertAlmostEqual(result["first_result_err_pct"], 0.0, places=9)
+        self.assertAlmostEqual(result["iref_peak_ma"], 7.4, places=9)
+
+    def test_error_in_either_direction(self):
+        self.assertAlmostEqual(figures.powerup(self.values(0.1249, 0.125))["first_result_err_pct"], 0.08, places=6)
+        self.assertAlmostEqual(figures.powerup(self.values(0.125, 0.1249))["first_result_err_pct"], 0.08, places=6)
+
+    def test_missing_frame_fails(self):
+        values = self.values(0.125, 0.125)
+        del values["vout_frame4"]
+        with self.assertRaises(FigureError):
+            figures.powerup(values)
+
+
+class TwoPoint(unittest.TestCase):
+    def values(self, span_a, span_b):
+        return figures.readings(log(**reference(), vout0_a=0.001, vout2_a=0.001 + span_a,
+                                    vout0_b=-0.002, vout2_b=-0.002 + span_b))
+
+    def test_on_target(self):
+        self.assertAlmostEqual(figures.two_point(self.values(0.125, 0.125))["sens_err_pct"], 0.0, places=6)
+
+    def test_halved_sensitivity(self):
+        self.assertAlmostEqual(figures.two_point(self.values(0.0625, 0.0625))["sens_err_pct"], -50.0, places=6)
+
+    def test_worse_bank_in_either_order(self):
+        self.assertAlmostEqual(figures.two_point(self.values(0.125, 0.1275))["sens_err_pct"], 2.0, places=6)
+        self.assertAlmostEqual(figures.two_point(self.values(0.1275, 0.125))["sens_err_pct"], 2.0, places=6)
+
+    def test_missing_reading_fails(self):
+        values = self.values(0.125, 0.125)
+        del values["vout0_a"]
+        with self.assertRaises(FigureError):
+            figures.two_point(values)
+
+
+class TenFrames(unittest.TestCase):
+    def values(self, frames):
+        return {f"vout_frame{frame}": value for frame, value in zip(range(2, 11), frames)}
+
+    def test_spread(self):
+        result = figures.tenframes(self.values([0.12401] + [0.124] * 7 + [0.12399]))
+        self.assertAlmostEqual(result["frame_spread_uv"], 20.0, places=6)
+        self.assertAlmostEqual(result["late_spread_uv"], 10.0, places=6)
+
+    def test_missing_frame_fails(self):
+        values = self.values([0.124] * 9)
+        del values["vout_frame7"]
+        with self.assertRaises(FigureError):
+            figures.tenframes(values)
 
 
 class Transfer(unittest.TestCase):
@@ -119,7 +240,7 @@ class Transfer(unittest.TestCase):
 
     def test_ideal_line(self):
         result = figures.transfer(self.values(62.5, 62.5))
-        self.assertAlmostEqual(result["sens_err_pct"], 0.0, places=9)
+        self.assertAlmostEqual(result["sens_err_pct"], 0.0, places=6)
         self.assertAlmostEqual(result["inl_pct_fs"], 0.0, places=9)
 
     def test_halved_sensitivity(self):

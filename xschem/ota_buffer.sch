@@ -110,10 +110,15 @@ C {lab_pin.sym} 1480 100 0 0 {name=l62 lab=nbias}
 C {lab_pin.sym} 1520 130 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1520 100 0 1 {name=l64 lab=vss}
 T {follower sink, 27x ibias} 1440 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1750 -400 0 0 {name=C1 model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1750 -430 0 1 {name=l65 lab=gate}
-C {lab_pin.sym} 1750 -370 0 1 {name=l66 lab=vss}
-T {20 pF dominant pole} 1700 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1750 -400 0 0 {name=C1 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1830 -400 0 0 {name=C11 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1910 -400 0 0 {name=C12 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1990 -400 0 0 {name=C13 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+N 1750 -430 1990 -430 {lab=gate}
+N 1750 -370 1990 -370 {lab=vss}
+C {lab_pin.sym} 1750 -430 0 0 {name=l65 lab=gate}
+C {lab_pin.sym} 1750 -370 0 0 {name=l66 lab=vss}
+T {20 pF dominant pole, four units within MIM.g} 1700 -340 0 0 0.2 0.2 {}
 T {wire load} -40 250 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 320 0 1 {name=l67 lab=tail}

@@ -1,0 +1,14 @@
+# klayout -zz -r layout/render.py -rd gds=GDS -rd png=PNG: a picture of the drawn core in the kit's colours
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1400, 560)

@@ -44,22 +44,28 @@ The noise figure is an estimate from `.noise`, folded by the sampling and averag
 
 ## Using it
 
-The project needs the `signoff` command of the machine image, besides ngspice, xschem, Yosys and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at every corner and judges each figure against the locked limits in `signoff/alkis.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+The project needs the `signoff` command of the machine image, besides ngspice, xschem, Magic, Yosys, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` runs the benches at every corner and judges each figure against the locked limits in `signoff/alkis.limits.toml` and `signoff/alkis_core.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make convert` | builds the netlists and runs one conversion at typical, printing vout at 0 and 2 pF for both DSE banks (about 10 minutes) |
-| `make check` | builds everything, runs the project's own tests, then `signoff run` on every configuration in `signoff/` |
+| `make convert` | builds the netlists and the layout and runs one conversion at typical, printing vout at 0 and 2 pF for both DSE banks (about 5 minutes) |
+| `make layout` | draws the core in Magic into `build/layout/alkis_core.gds` |
+| `make check` | builds everything, runs the project's own tests, then `signoff run` on every configuration in `signoff/`, side by side |
+| `make crossings` | runs convert and each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (about 25 minutes, outside CI) |
+| `make powerup` | the power-up case at typical (vdd before vddl and a late reset), also a row of `make check` |
+| `make layout-png` | writes the layout picture `doc/alkis_core_layout.png` |
 
-`.ci/run` installs what the build uses and runs `make check`. `make powerup` runs the power-up case at typical (vdd before vddl and a late reset).
+`.ci/run` installs what the build uses and runs `make check`. `signoff sim signoff/alkis.toml tenframes --corner tt` runs ten frames from rst_n, the run that covers the operating point of the full-circuit benches.
 
 ## Design
 
-A frame is one period of the 250 kHz two-phase clock, four phases of 1 us. CD1 goes through reset, auto-zero, charge transfer and hold in T1 to T4, and CD2 through charge transfer, hold, reset and auto-zero. The source electrode steps up at T1 for CD2 and down at T3 for CD1, so the two outputs move apart while the switch errors of the pair move together. The DSE samples each detector at the end of its transfer and of its hold, with two banks of four 2 pF capacitors that take alternate frames, and forms vout - agnd = (out1,ct + out1,hold - out2,ct - out2,hold)/4. A frame's result is on vout from the middle of T1 of the next frame to the end of T3, and the benches read it at the end of T3 in frames 3 and 4, one result from each bank.
+A frame is one period of the 250 kHz two-phase clock, four phases of 1 us. CD1 goes through reset, auto-zero, charge transfer and hold in T1 to T4, and CD2 through charge transfer, hold, reset and auto-zero. The source electrode steps up at T1 for CD2 and down at T3 for CD1, so the two outputs move apart while the switch errors of the pair move together. The DSE samples each detector at the end of its transfer and of its hold, with two banks of four 2 pF capacitors that take alternate frames, and forms vout - agnd = (out1,ct + out1,hold - out2,ct - out2,hold)/4.
 
-Switch events at a phase boundary come in three groups. The auto-zero switches and the DSE bottom-plate switches are driven by `level_shifter_critical`, which starts to fall at the clock edge with a slope of about 13 ns and is off by 11 ns at typical. Every other switch is driven by `level_shifter`, which opens about 25 ns and closes about 43 ns after the edge. `convert` prints these times at the T2 to T3 edge of frame 3.
+The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result is therefore on vout from T2 of the next frame to the end of the T1 after it. The row `vout_hold` holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 3 and 4, one result from each bank.
 
-After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground, until the first phi1 edge, so the first T1 is a valid transfer.
+Switch events at a phase boundary come in three groups. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch are driven by `level_shifter_critical`, which starts to fall at the clock edge with a slope of about 13 ns and is off by 11 ns at typical. Every other switch is driven by `level_shifter`, which opens about 25 ns and closes about 43 ns after the edge. `convert` prints these times at the T2 to T3 edge of frame 3, and the row `group_gap` holds the least gap between groups at 3 ns or more.
+
+After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground, until the first phi1 edge, so the first T1 is a valid transfer. The row `powerup` ramps vdd before vddl, releases `rst_n` late and holds the first full result within 0.1 % of full scale of the fourth.
 
 ### Blocks
 
@@ -70,24 +76,47 @@ After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low
 | `bias` | xschem | vdd vss iout1 .. iout6 | beta multiplier on rppd with start-up, cascoded sinks of 10, 10, 3, 10, 2.5 and 2.5 uA |
 | `level_shifter` | xschem | vddl vdd vss in out outb | cross-coupled shifter with the opening and closing delays |
 | `level_shifter_critical` | xschem | vddl vdd vss in out outb | cross-coupled shifter with the slow fall of the critical group |
-| `cf_pair` | xschem | a1 b1 a2 b2 | two 16 pF feedback capacitors, eight 2 pF units each in a common-centroid 4 x 4 array |
-| `detector` | SPICE | vdd vss agnd det out outf ibias fb ca co sn cfa cfb | ota_miller with its CDS switches on one half of cf_pair |
+| `cf_pair` | xschem | a1 b1 a2 b2 vss | two 16 pF feedback capacitors, eight 2 pF units each in a common-centroid 4 x 4 array inside a ring of dummies |
+| `alkis_core` | xschem, drawn | see below | both detectors (ota_miller, CDS switches, cz gates) and cf_pair |
 | `excitation` | SPICE | vss ref exc eh el | S_EH and S_EL |
-| `dse` | SPICE | vdd vss agnd out1 out2 vout ao aof ibias (switch gates) | auto-zeroed stage with two banks, a 10 pF offset-storage capacitor and an output switch |
+| `dse` | SPICE | vdd vss agnd out1 out2 vout ao aof ibias (switch gates) | auto-zeroed stage with two banks, a 10 pF offset-storage capacitor, an output switch and its hold capacitor |
+| `decoupling_agnd`, `decoupling_agcd` | SPICE | plus minus | 100 pF and 50 pF of ground decoupling in units that the kit's MIM.g allows |
 | `sequencer` | SystemVerilog | phi1 phi2 rst_n (switch controls) | four-phase decode and the safe state |
 | `alkis_frontend` | SPICE | vdd vddl vss vref phi1 phi2 rst_n exc det agnd vout | the whole front end |
 
-The detector and the DSE bring their op-amp's output out twice (out and outf, ao and aof), joined one level up, so that the loop benches can break each loop at the op-amp output with Tian's double injection. The plan had one level-shifter cell and one ground buffer. The critical group needs a driver that starts at the edge, which the opening and closing driver can't give, so it has a cell of its own. The detectors got a ground of their own because the DSE's switched charge on a shared ground spoilt their settling (see `doc/failures/shared-analog-ground.md`).
+The core brings each op-amp's output out twice (out1 and outf1, out2 and outf2), joined one level up, and each Cf top plate (cfa1, cfa2), so that `loop` can break each of the eight detector loops at the op-amp output with Tian's double injection on the extracted netlist. The DSE does the same with ao and aof. The plan had one level-shifter cell and one ground buffer. The critical group needs a driver that starts at the edge, which the opening and closing driver can't give, so it has a cell of its own. The detectors got a ground of their own because the DSE's switched charge on a shared ground spoilt their settling (see `doc/failures/shared-analog-ground.md`).
+
+### The drawn core
+
+`layout/alkis_core.tcl` draws the core in Magic with the kit's own device generators, wired by explicit coordinates: CD1 on the left, cf_pair on the axis, and CD2 as the same cell mirrored about the axis, so that every net of one half has its mirror image in the other. The build (`make layout`) writes `build/layout/alkis_core.gds` and adds the EXTBlock layer that Magic leaves off rppd (`layout/extblock.py`). `signoff/alkis_core.toml` runs the kit's DRC, LVS against `build/xschem/alkis_core.spice` (the sheet's netlist without its estimated wire loads) and the two-point sensitivity row on the extracted netlist, and `signoff/alkis.toml` simulates the same extraction in every row that instantiates the core.
+
+![layout of the core](doc/alkis_core_layout.png)
+
+The picture is made by `make layout-png`. The core is 670.7 um x 260.7 um (174,850 um2).
+
+In each detector the input pair is drawn as two rows of two-finger units, ABBAABBA over BAABBAAB, with dummies at both ends and an NWell of its own on `tail`. The NMOS mirror is ABA over BAB with dummies, and the PMOS mirror devices share two rows with dummies at the ends. The four CDS switches sit in a column on the side that faces the array, so `cfa` stays short. In cf_pair the rows read B B A A / A A B B / A A B B / B B A A (A for CD1): a mirror about the axis maps every A unit onto a B unit, and both centroids sit at the centre. An exact mirror image of the wiring would short a1 to a2 where the pairs cross the axis, so the two crossings are symmetric under a half turn instead, with the pairs swapping layers between them (`doc/failures/cf-pair-mirror-wiring.md`). In the extracted core (`signoff extract signoff/alkis_core.toml alkis_core`), each net of CD1 has the same capacitance to every other net as its mirror in CD2 within 0.01 fF, except cfa1 and cfa2, whose couplings to det (7.51 and 7.60 fF) and to vss (39.17 and 39.11 fF) differ by less than 0.1 fF of their 148.6 fF in all.
+
+| core port | layer | place |
+|---|---|---|
+| vdd, vss | Metal3 | rails across the core, under the array |
+| agnd | Metal2 | bus below the detectors, joining both detectors' agnd pins |
+| det | Metal2 | on the axis at the top edge; both det switches join it under the array |
+| ibias1, fb1, ca1, co1, sn1 | Metal3 | left edge |
+| ibias2, fb2, ca2, co2, sn2 | Metal3 | right edge |
+| out1, outf1, out2, outf2 | Metal4 | bottom edge, below each detector's output |
+| cfa1, cfa2 | Metal4 | the Cf top-plate wires beside the array |
 
 ### Files
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells, netlisted by xschem in the build |
-| `spice/` | detector, excitation, DSE and the front end |
+| `xschem/` | leaf cells and the core, netlisted by xschem in the build |
+| `spice/` | excitation, DSE, ground decoupling and the front end |
+| `layout/` | the core's Magic script, the EXTBlock fix-up and the picture's script |
 | `rtl/`, `synth/` | the sequencer, its Yosys script and the writer of its transistor-level SPICE netlist |
 | `benches/` | ngspice decks, one a bench, and the fixtures that they include; `clocks.spice` is written by `edges.py` |
 | `alkis/` | the figure code that turns each deck's readings into the figures the limits name |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings, outside CI, and the writer of `doc/crossings.md` |
 | `tests/` | tests of the figure code and the netlist writer; `tests/faults/` holds the planted faults |
-| `doc/` | the design review table and one note a design failure |
+| `doc/` | the design review table, the crossings table, the layout picture and one note a design failure |
