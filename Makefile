@@ -15,7 +15,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-netlists: $(NETLISTS) benches/clocks.spice build/layout/alkis_core.gds
+netlists: $(NETLISTS) benches/clocks.spice build/layout/alkis_core.gds build/layout/alkis_core.merged.spice
 
 layout: build/layout/alkis_core.gds
 
@@ -48,6 +48,11 @@ build/layout/alkis_core.gds: layout/alkis_core.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/alkis_core.tcl < /dev/null > alkis_core.log 2>&1
 	@grep -q "^DRAWN alkis_core" build/layout/alkis_core.log || { tail -n 20 build/layout/alkis_core.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# signoff's extraction of the core, with its fingers merged for the full-circuit benches
+build/layout/alkis_core.merged.spice: build/layout/alkis_core.gds build/xschem/alkis_core.spice layout/merge_fingers.py
+	signoff extract signoff/alkis_core.toml alkis_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/alkis_core.spice $@
 
 # committed picture of the layout
 layout-png: build/layout/alkis_core.gds

@@ -88,7 +88,7 @@ The core brings each op-amp's output out twice (out1 and outf1, out2 and outf2),
 
 ### The drawn core
 
-`layout/alkis_core.tcl` draws the core in Magic with the kit's own device generators, wired by explicit coordinates: CD1 on the left, cf_pair on the axis, and CD2 as the same cell mirrored about the axis, so that every net of one half has its mirror image in the other. The build (`make layout`) writes `build/layout/alkis_core.gds` and adds the EXTBlock layer that Magic leaves off rppd (`layout/extblock.py`). `signoff/alkis_core.toml` runs the kit's DRC, LVS against `build/xschem/alkis_core.spice` (the sheet's netlist without its estimated wire loads) and the two-point sensitivity row on the extracted netlist, and `signoff/alkis.toml` simulates the same extraction in every row that instantiates the core.
+`layout/alkis_core.tcl` draws the core in Magic with the kit's own device generators, wired by explicit coordinates: CD1 on the left, cf_pair on the axis, and CD2 as the same cell mirrored about the axis, so that every net of one half has its mirror image in the other. The build (`make layout`) writes `build/layout/alkis_core.gds` and adds the EXTBlock layer that Magic leaves off rppd (`layout/extblock.py`). `signoff/alkis_core.toml` runs the kit's DRC, LVS against `build/xschem/alkis_core.spice` (the sheet's netlist without its estimated wire loads) and the two-point sensitivity row on the extracted netlist, and `signoff/alkis.toml` simulates the same extraction in every row that instantiates the core, with the fingers of each transistor merged back into one multi-finger device by `layout/merge_fingers.py` (494 finger devices become the schematic's 44, which brings a full-circuit run back to about its schematic run time; `doc/failures/extracted-core-run-time.md`).
 
 ![layout of the core](doc/alkis_core_layout.png)
 
@@ -112,7 +112,7 @@ In each detector the input pair is drawn as two rows of two-finger units, ABBAAB
 |---|---|
 | `xschem/` | leaf cells and the core, netlisted by xschem in the build |
 | `spice/` | excitation, DSE, ground decoupling and the front end |
-| `layout/` | the core's Magic script, the EXTBlock fix-up and the picture's script |
+| `layout/` | the core's Magic script, the EXTBlock fix-up, the finger merge of its extraction and the picture's script |
 | `rtl/`, `synth/` | the sequencer, its Yosys script and the writer of its transistor-level SPICE netlist |
 | `benches/` | ngspice decks, one a bench, and the fixtures that they include; `clocks.spice` is written by `edges.py` |
 | `alkis/` | the figure code that turns each deck's readings into the figures the limits name |
