@@ -155,7 +155,7 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
    * - V5
      - Every full-circuit bench reached its operating point only through ngspice's transient fallback, which costs about as much as the run itself.
      - costs CI time
-     - Not fixed in the circuit. The ten-frame run is kept as the run that covers it, and the configurations run side by side to keep CI within its time.
+     - Not fixed in the circuit. The cause is the sequencer's flip-flops in reset, whose inner nodes only leakage sets (failure note 'Operating point only through the transient fallback'). The ten-frame run is kept as the run that covers it, and CI stays within its time through the merged fingers of the extracted core and configurations run side by side.
      - ``signoff sim signoff/alkis.toml tenframes --corner tt`` on the extracted core: at 2 pF, frames 4 to 10 read within 4.2 uV (the two banks differ by that much), frame 3, which the rows read for bank B, 17 uV below the later bank-B frames, and frame 2, the result of the first frame after rst_n, 1.4 mV low.
    * - V6
      - The power-up run (R3, R12) was not held by any row, and with the core extracted the det switches' own currents no longer exist.

@@ -16,31 +16,56 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves and hand-written SPICE above them, with estimated wire loads on the sequencer), simulated by `signoff run signoff/alkis.toml` in `.ci/run` on a clean clone, started 2026-12-23 06:28 UTC, which ended in SIGNOFF OPEN after 3932 s. Nothing comes from the model or an extracted layout yet, because neither is built. The rows that are not built yet are listed in `signoff/pending`, with one open measurement item: the reading of the lone 16 pF that normalises function and sensitivity moves by about 0.5 % with the time step (`doc/failures/reference-charge-step.md`).
+Every figure below comes from `.ci/run` on a clean clone of commit db08987, started 2026-12-23 14:17 UTC, which was green in 1870 s: `signoff run signoff/alkis.toml` ended in SIGNOFF OPEN with every open item on the pending list, and `signoff run signoff/alkis_core.toml` in SIGNOFF PASS. Every row that instantiates the core (all full-circuit rows, `loop`, `noise`) simulated its extracted netlist; the other blocks are their schematics, with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". Nothing comes from the model yet. The rows that are not built yet are listed in `signoff/pending`.
 
-| row | limit | worst figure | where |
+| row | limit | worst figure | where | netlist of the core |
+|---|---|---|---|---|
+| function_tt | 118.75 to 131.25 mV | 124.46 mV | tt | extracted, fingers merged |
+| function | 118.75 to 131.25 mV | 124.42 to 124.47 mV | all three corners | extracted, fingers merged |
+| sensitivity | within +-2 % | -0.467 % | ss_cold | extracted, fingers merged |
+| sensitivity_extracted (`alkis_core.toml`) | within +-2 % | -0.469 % | ss_cold | extracted, as Magic gives it |
+| linearity | 0.2 % of full scale | 0.0028 % | ss_cold | extracted, fingers merged |
+| baseline, mean -+ 3 sigma of 16 samples | within +-0.5 mV | -0.155 to +0.001 / +0.021 to +0.130 / -0.358 to -0.147 mV | tt / ss_cold / ff_hot | extracted, fingers merged |
+| drift | 3 fF | 0.158 fF | tt | extracted, fingers merged |
+| drift_mismatch (the project's row, 4 seeds) | 3 fF | 0.241 fF | tt, seed 2 | extracted, fingers merged |
+| settling | 0.1 % | 0.0202 % | tt | extracted, fingers merged |
+| detector_pm | 55 degrees | 94.6 degrees | ss_cold | extracted, fingers merged |
+| ref_buffer_pm | 55 degrees | 74.1 degrees | ff_hot | no core in the bench |
+| agnd_buffer_pm | 55 degrees | 70.8 degrees | ff_hot | no core in the bench |
+| dse_pm | 55 degrees | 96.1 degrees | ff_hot | no core in the bench |
+| startup | 0.95 to 1.05 | 1.000 | all three corners | no core in the bench |
+| power | 8 mW | 5.66 mW | tt | extracted, fingers merged |
+| vout_hold (the project's row) | 0.1 % of full scale | 0.068 % | ss_cold | extracted, fingers merged |
+| group_gap (the project's row) | at least 3 ns | 5.41 ns | ff_hot | extracted, fingers merged |
+| powerup (the project's row) | 0.1 % of full scale | 0.076 % | tt | extracted, fingers merged |
+| noise (stretch) | 2 fF rms | 1.39 to 1.96 fF rms | worst at ff_hot | extracted, fingers merged |
+| core_area (stretch) | none | 174,850 um2 | bounding box of the drawn core | layout |
+| DRC and LVS of the core (`alkis_core.toml`) | zero errors, match | zero errors, matched | | layout |
+| fault no_startup | caught by startup | caught | | |
+| fault bank_b_sample_open | caught by function_tt | caught | tt | extracted, fingers merged |
+| fault det_via_missing (`alkis_core.toml`) | caught by LVS | caught, det of CD2 open | | layout |
+
+The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner, which the design review traces to the DSE's own switch charge.
+
+In the same CI run, vout - agnd at 2 pF moved by at most 0.075 % of full scale within the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 3.1 % in the few hundred ns after the T4 and T1 edges, when the DSE kicks agnd (`convert`, vout_late_pct_fs and vout_excursion_pct_fs).
+
+### CI time
+
+The same run took 1870 s of wall time and 12,347 s of user CPU time on the 8 cores, with both configurations side by side. The wall time of each run below is from the creation and last change of its log.
+
+| bench | runs | wall a run (s) | wall in all (s) |
 |---|---|---|---|
-| function_tt | 118.75 to 131.25 mV | 125.61 mV | tt |
-| function | 118.75 to 131.25 mV | 125.57 to 125.63 mV | all three corners |
-| sensitivity | within +-2 % | 0.507 % | ff_hot |
-| linearity | 0.2 % of full scale | 0.0020 % | ss_cold |
-| baseline, 3 sigma of 16 samples | within +-0.5 mV | -0.125 to -0.001 / +0.028 to +0.129 / -0.318 to -0.150 mV | tt / ss_cold / ff_hot |
-| drift | 3 fF | 0.120 fF | tt |
-| drift_mismatch (the project's row, 4 seeds) | 3 fF | 0.249 fF | tt, seed 2 |
-| settling | 0.1 % | 0.0254 % | tt |
-| detector_pm | 55 degrees | 94.7 degrees | ss_cold |
-| ref_buffer_pm | 55 degrees | 74.1 degrees | ff_hot |
-| agnd_buffer_pm | 55 degrees | 70.8 degrees | ff_hot |
-| dse_pm | 55 degrees | 96.0 degrees | ff_hot |
-| startup | 0.95 to 1.05 | 1.000 | all three corners |
-| power | 8 mW | 5.65 mW | tt |
-| noise (stretch) | 2 fF rms | 1.38 to 1.95 fF rms | worst at ff_hot |
-| fault no_startup | caught by startup | 3.6e-8 at ss_cold | caught at tt and ss_cold |
-| fault bank_b_sample_open | caught by function_tt | 94.18 mV | tt |
+| baseline (16 samples at each of three corners) | 48 | 97 to 209 | 6,279 |
+| transfer (five points at each corner) | 3 | 669 to 905 | 2,249 |
+| drift and drift_mismatch (three temperatures in a run) | 5 | 307 to 328 | 1,595 |
+| two-point transfer of `alkis_core.toml` | 3 | 483 to 545 | 1,512 |
+| convert | 3 | 288 to 412 | 989 |
+| settling | 3 | 186 to 289 | 679 |
+| fault bank_b_sample_open (convert at tt) | 1 | 212 | 212 |
+| power, powerup | 2 | 122, 129 | 251 |
+| loop, dse_loop, buffer_loop, noise, startup, faults no_startup and det_via_missing | 19 | 1 to 17 | 109 |
 
-The baseline cells give the mean - 3 sigma and mean + 3 sigma of each corner's 16 samples.
-
-The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis.
+The longest single run, transfer at ss_cold, sets no limit, because the 48 baseline samples keep the cores busy for most of the run.
 
 ## Using it
 
