@@ -29,16 +29,13 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'append XSCHEM_LIBRARY_P
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem
 	$(XSCHEM) -o $(CURDIR)/build/xschem -N $*.raw $< > build/xschem/$*.log 2>&1
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' build/xschem/$*.raw > $@
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/$(NETLIST_EDIT)' build/xschem/$*.raw > $@
 	rm -f build/xschem/$*.raw
 
 # The core netlists its op-amps and Cf pair from their own sheets. It is drawn, so its wiring
 # comes from the extraction and the estimated wire loads of those sheets are left out.
-build/xschem/alkis_core.spice: xschem/alkis_core.sch xschem/ota_miller.sch xschem/ota_miller.sym xschem/cf_pair.sch xschem/cf_pair.sym
-	@mkdir -p build/xschem
-	$(XSCHEM) -o $(CURDIR)/build/xschem -N alkis_core.raw $< > build/xschem/alkis_core.log 2>&1
-	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /cparasitic/d' build/xschem/alkis_core.raw > $@
-	rm -f build/xschem/alkis_core.raw
+build/xschem/alkis_core.spice: xschem/ota_miller.sch xschem/ota_miller.sym xschem/cf_pair.sch xschem/cf_pair.sym
+build/xschem/alkis_core.spice: NETLIST_EDIT := ; /cparasitic/d
 
 # Magic names the GDS top cell after the path unless it saves from the output folder, and
 # it writes rppd without the EXTBlock layer that the kit's deck wants, which extblock.py adds.

@@ -66,6 +66,11 @@ def need(values, *names):
     return [values[name] for name in names]
 
 
+def percent_fs(volts):
+    """A voltage at vout as a share of the 125 mV full scale, in percent."""
+    return volts * 1e3 / FULL_SCALE_MV * 100
+
+
 def worst(figures, target=0.0):
     """The figure farthest from target; ties keep the first."""
     if not figures:
@@ -122,10 +127,10 @@ def hold(values):
     late_high = max(need(values, "late_max3", "late_max4", "late_max1"))
     late_low = min(need(values, "late_min3", "late_min4", "late_min1"))
     return {
-        "vout_late_pct_fs": (late_high - late_low) * 1e3 / FULL_SCALE_MV * 100,
+        "vout_late_pct_fs": percent_fs(late_high - late_low),
         "vout_droop_uv": (ends[2] - ends[0]) * 1e6,
-        "vout_hold_pct_fs": (max(ends) - min(ends)) * 1e3 / FULL_SCALE_MV * 100,
-        "vout_excursion_pct_fs": (highest - lowest) * 1e3 / FULL_SCALE_MV * 100,
+        "vout_hold_pct_fs": percent_fs(max(ends) - min(ends)),
+        "vout_excursion_pct_fs": percent_fs(highest - lowest),
     }
 
 
@@ -230,7 +235,7 @@ def settling(values):
     errors = {}
     for name in names:
         fast, slow = need(values, f"fast_{name}", f"slow_{name}")
-        errors[name] = abs(fast - slow) * 1e3 / FULL_SCALE_MV * 100
+        errors[name] = percent_fs(abs(fast - slow))
     figures = {f"settle_{name}_pct": error for name, error in errors.items()}
     figures["settle_err_pct"] = max(errors.values())
     return figures
@@ -268,7 +273,7 @@ def powerup(values):
     frames = need(values, "vout_frame1", "vout_frame2", "vout_frame3", "vout_frame4")
     peaks = need(values, "iref_peak", "idet_peak")
     return {
-        "first_result_err_pct": abs(frames[1] - frames[3]) * 1e3 / FULL_SCALE_MV * 100,
+        "first_result_err_pct": percent_fs(abs(frames[1] - frames[3])),
         "iref_peak_ma": peaks[0] * 1e3,
         "idet_peak_ma": peaks[1] * 1e3,
     }
