@@ -13,6 +13,7 @@ module model_tb;
   real cx, vout;
 
   real schedule[$];
+  string banks[$];
   int frames;
   int out;
 
@@ -86,17 +87,19 @@ module model_tb;
     end else out = 32'h8000_0001;
 
     $fdisplay(out, "# corner %s temp_c %g noise %0d", model.corner, model.temp_c, model.noise_on);
-    $fdisplay(out, "# frame cx vout t1 t2 t3 t4");
+    $fdisplay(out, "# frame cx vout t1 t2 t3 t4 bank");
     cx = schedule[0];
     #(FIRST_PHI1);
     for (int frame = 0; frame <= frames; frame++) begin
       if (frame < frames) cx = schedule[frame];
+      #(PHASE / 2);
+      banks.push_back(sel ? "a" : "b");
       if (frame > 0) begin
-        #(3 * PHASE - 10);
-        $fdisplay(out, "%0d %.6e %.9e %.9e %.9e %.9e %.9e", frame - 1, schedule[frame - 1], vout,
-                  model.result_t1, model.result_t2, model.result_t3, model.result_t4);
+        #(2.5 * PHASE - 10);
+        $fdisplay(out, "%0d %.6e %.9e %.9e %.9e %.9e %.9e %s", frame - 1, schedule[frame - 1], vout,
+                  model.result_t1, model.result_t2, model.result_t3, model.result_t4, banks[frame - 1]);
         #(PHASE + 10);
-      end else #(FRAME);
+      end else #(FRAME - PHASE / 2);
     end
     $fdisplay(out, "# end");
     if (out != 32'h8000_0001) $fclose(out);

@@ -78,6 +78,7 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 | `make check` | builds everything, runs the project's own tests, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make crossings` | runs convert and each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (about 25 minutes, outside CI) |
 | `make powerup` | the power-up case at typical (vdd before vddl and a late reset), also a row of `make check` |
+| `make model-budget`, `make model-records` | the error budget and the model's temperature, linearity and noise records (`doc/model.md`) |
 | `make layout-png` | writes the layout picture `doc/alkis_core_layout.png` |
 
 `.ci/run` installs what the build uses and runs `make check`. `signoff sim signoff/alkis.toml tenframes --corner tt` runs ten frames from rst_n, the run that covers the operating point of the full-circuit benches.
@@ -143,5 +144,6 @@ In each detector the input pair is drawn as two rows of two-finger units, ABBAAB
 | `alkis/` | the figure code that turns each deck's readings into the figures the limits name |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI, and the writer of `doc/crossings.md` |
-| `tests/` | tests of the figure code and the netlist writer; `tests/faults/` holds the planted faults |
+| `model/` | the error budget, the real-number model behind the sequencer, its testbench and the record writers |
+| `tests/` | tests of the figure code, the netlist writer, the budget and the model; `tests/faults/` holds the planted faults |
 | `doc/` | the design review table, the crossings table, the layout picture and one note a design failure |
