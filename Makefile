@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists layout layout-png test signoff check convert powerup crossings clean \
-	model-budget model-figures model-records model-records-development
+	model-budget model-records logic flow
 
 all: netlists
 
@@ -104,38 +104,34 @@ crossings: netlists
 powerup: netlists
 	signoff sim signoff/alkis.toml powerup --corner tt
 
-# Real-number model and error budget. The records take parameter files from the block
-# simulations (model.blocks) at tt and three temperatures, and the plots need matplotlib.
-MODEL_TEMPS := -40 27 105
-MODEL_PARAMS := build/model/params_tt_27.txt
-MODEL_TEMP_PARAMS := $(MODEL_TEMPS:%=build/model/params_tt_%.txt)
+# Real-number model and error budget, outside CI. The block runs of model/blocks.py give the
+# parameters at typical and seven temperatures (model/records.toml), and the plots need matplotlib.
+MODEL_CORNERS := tt_m40c,tt_m15c,tt_10c,tt_27c,tt_50c,tt_75c,tt_105c
+MODEL_SWEEP := build/model/sweep/spec/parameters
+MODEL_PARAMS := $(MODEL_SWEEP)/tt_27c/params.txt
 MODEL_RECORDS := model/records/tt
-DEV_PARAMS := tests/cases/params_dev_tt27.txt
-DEV_TEMP_PARAMS := tests/cases/params_dev_ttm40.txt tests/cases/params_dev_tt27.txt tests/cases/params_dev_tt105.txt
-DEV_RECORDS := model/records/development
 
-build/model/params_tt_%.txt:
-	@mkdir -p build/model
-	$(PYTHON) -m model.blocks --corner tt --temp $* --out $@
+$(MODEL_PARAMS): | netlists
+	signoff sim model/records.toml parameters --corner $(MODEL_CORNERS) -j 4 --out build/model/sweep > build/model.sweep.log 2>&1 || { tail -n 20 build/model.sweep.log; exit 1; }
 
 model-budget: $(MODEL_PARAMS)
 	$(PYTHON) -m model.budget $(MODEL_PARAMS)
-
-model-figures: $(MODEL_PARAMS)
-	$(PYTHON) -m model.run figures $(MODEL_PARAMS)
 
 # Each record keeps its command's output and exit status in run.log beside its results,
 # failures too, and the target fails with it.
 RECORD = mkdir -p $(1); { $(PYTHON) -m model.run $(2) --out $(1); echo "exit status $$?"; } > $(1)/run.log 2>&1; \
 	cat $(1)/run.log; tail -n 1 $(1)/run.log | grep -q '^exit status 0$$'
 
-model-records: $(MODEL_TEMP_PARAMS)
-	$(call RECORD,$(MODEL_RECORDS)/temperature,temperature $(MODEL_TEMP_PARAMS))
+model-records: $(MODEL_PARAMS)
+	$(call RECORD,$(MODEL_RECORDS)/temperature,temperature $(wildcard $(MODEL_SWEEP)/*/params.txt))
 	$(call RECORD,$(MODEL_RECORDS)/linearity,linearity $(MODEL_PARAMS))
 	$(call RECORD,$(MODEL_RECORDS)/noise,noise $(MODEL_PARAMS) --frames 10000 --seed 1)
+	$(PYTHON) -m model.budget $(MODEL_PARAMS) > $(MODEL_RECORDS)/budget.txt
 
-model-records-development:
-	$(call RECORD,$(DEV_RECORDS)/temperature,temperature $(DEV_TEMP_PARAMS))
-	$(call RECORD,$(DEV_RECORDS)/linearity,linearity $(DEV_PARAMS))
-	$(call RECORD,$(DEV_RECORDS)/noise,noise $(DEV_PARAMS) --frames 10000 --seed 1)
-	$(PYTHON) -m model.budget $(DEV_PARAMS) > $(DEV_RECORDS)/budget.txt
+# the sequencer's logic bench and reset test in Icarus, RTL and gates
+logic:
+	$(PYTHON) tb/run.py
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py

@@ -182,3 +182,8 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
      - the power-up case can't run on the drawn core
      - The det current is read through a 0 V source outside the core.
      - The project's row ``powerup`` on the extracted core.
+   * - W3
+     - With the core drawn, a halved Cf written as a patch to ``cf_pair.sch`` reaches no simulated netlist, so no figure moves.
+     - a planted fault can't be caught
+     - The planted fault ``halved_cf`` halves the DSE's feedback capacitor in ``spice/dse.spice``, which stays schematic and is simulated by the model's DSE block run.
+     - Fault ``halved_cf``, caught by the project's row ``model_sensitivity`` (the model's own sensitivity from block runs).

@@ -35,6 +35,7 @@ module alkis_model (
   // detectors: output minus agcd, and exc when auto-zero ended
   int  mode1, mode2;
   real out1, out2;
+  real noise1, noise2;
   real exc_az1, exc_az2;
 
   // DSE banks, slot k holds the sample of phase Tk as out - agnd
@@ -202,7 +203,10 @@ module alkis_model (
     if (mode1 == AUTOZERO && next1 != AUTOZERO) exc_az1 = exc_before;
     case (next1)
       RESET, AUTOZERO: out1 = 0.0;
-      TRANSFER: out1 = transfer(exc - exc_az1, cf1, cin1, a_det1, q_az1, dq_az1);
+      TRANSFER: begin
+        if (mode1 != TRANSFER) noise1 = noise_on ? gaussian() : 0.0;
+        out1 = transfer(exc - exc_az1, cf1, cin1, a_det1, q_az1, dq_az1) + noise1;
+      end
       HOLD: if (mode1 == TRANSFER) out1 += hold_step(cf1, cin1, a_det1, q_sn1);
     endcase
     mode1 = next1;
@@ -212,7 +216,10 @@ module alkis_model (
     if (mode2 == AUTOZERO && next2 != AUTOZERO) exc_az2 = exc_before;
     case (next2)
       RESET, AUTOZERO: out2 = 0.0;
-      TRANSFER: out2 = transfer(exc - exc_az2, cf2, cin2, a_det2, q_az2, dq_az2);
+      TRANSFER: begin
+        if (mode2 != TRANSFER) noise2 = noise_on ? gaussian() : 0.0;
+        out2 = transfer(exc - exc_az2, cf2, cin2, a_det2, q_az2, dq_az2) + noise2;
+      end
       HOLD: if (mode2 == TRANSFER) out2 += hold_step(cf2, cin2, a_det2, q_sn2);
     endcase
     mode2 = next2;
@@ -224,8 +231,6 @@ module alkis_model (
       else if (smpa[k-1] && tra) bank_a[k] = 0.0;
       if (trk[k-1] && !sel && smpb[k-1]) bank_b[k] = node;
       else if (smpb[k-1] && trb) bank_b[k] = 0.0;
-      if (noise_on && smpa_before[k-1] && !smpa[k-1]) bank_a[k] += gaussian();
-      if (noise_on && smpb_before[k-1] && !smpb[k-1]) bank_b[k] += gaussian();
     end
 
     // DSE auto-zero and transfer of the idle bank

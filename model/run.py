@@ -75,9 +75,9 @@ def two_banks(points_pf):
     return [cx * 1e-12 for cx in points_pf for _ in range(2)]
 
 
-def model_figures(parameters, points_pf=POINTS_PF):
+def model_figures(parameters, points_pf=POINTS_PF, image=None):
     design = budget.read_parameters(parameters)
-    frames = run_frames(parameters, two_banks(points_pf))
+    frames = run_frames(parameters, two_banks(points_pf), image=image)
     figures = measure.transfer_figures(frames, design["c16"] * 1e12)
     expected = budget.figures(design)
     figures["budget_sens_err_pct"] = expected["sens_err_pct"]
@@ -90,9 +90,12 @@ def model_figures(parameters, points_pf=POINTS_PF):
 def interpolate(parameter_sets, temperature):
     """Every number of the parameters at temperature, linear between the two nearest sets."""
     ordered = sorted(parameter_sets, key=lambda values: values["temp_c"])
-    corners = {values["corner"] for values in ordered}
-    if len(corners) != 1:
-        raise ParameterError(f"the parameter files are of several corners: {', '.join(sorted(corners))}")
+    # one process and supply, so corners named after their temperature (tt_m40c, tt_27c) go together
+    processes = {values["corner"].split("_")[0] for values in ordered}
+    supplies = {values["vdd"] for values in ordered}
+    if len(processes) != 1 or len(supplies) != 1:
+        raise ParameterError("the parameter files are of several processes or supplies: "
+                             + ", ".join(sorted(values["corner"] for values in ordered)))
     temperatures = [values["temp_c"] for values in ordered]
     if len(set(temperatures)) != len(temperatures):
         raise ParameterError("two parameter files are at one temperature")
@@ -179,7 +182,7 @@ def record_linearity(parameters, out, argv):
     summary = [("command", _command(argv)), ("parameters", parameters), ("points", "0 to 2 pF in 10 fF steps, each in both banks")]
     summary += [(name, f"{value:.6g}") for name, value in figures.items()]
     (out / "linearity.txt").write_text(_lines(summary))
-    _plot(out / "linearity.png", f"model, deviation from the fitted line ({Path(parameters).name})",
+    _plot(out / "linearity.png", "model, deviation from the fitted line",
           "Cx (pF)", "deviation, normalised (uV)", plots)
     return summary
 
@@ -203,8 +206,8 @@ def record_temperature(paths, out, argv, step=1.0, low=-40.0, high=105.0):
                ("vout_1pf_span_mv", f"{max(at_one) - min(at_one):.5g}")]
     (out / "temperature.txt").write_text(_lines(summary))
     middle = at_one[len(at_one) // 2]
-    _plot(out / "temperature.png", "model, output against temperature, interpolated from "
-          + ", ".join(Path(path).name for path in paths), "temperature (C)",
+    _plot(out / "temperature.png", f"model, output against temperature, {len(paths)} parameter sets interpolated",
+          "temperature (C)",
           "change from mid-range (mV)",
           [("Cx = 0", temps, [value - baselines[len(baselines) // 2] for value in baselines]),
            ("Cx = 1 pF", temps, [value - middle for value in at_one])])
@@ -234,7 +237,7 @@ def record_noise(parameters, out, argv, frames_count=10000, seed=1, block=25):
     (out / "noise.txt").write_text(_lines(summary))
     mean = single["mean"]
     blocks = measure.averages(vout_mv, block)
-    _plot(out / "noise.png", f"model, vout at 1 pF, {frames_count} frames ({Path(parameters).name})", "frame",
+    _plot(out / "noise.png", f"model, vout at 1 pF, {frames_count} frames", "frame",
           "vout - mean (uV)",
           [("single frames", [frame.frame for frame in frames], [(value - mean) * 1e3 for value in vout_mv]),
            (f"{block}-frame averages", [index * block + block / 2 for index in range(len(blocks))],

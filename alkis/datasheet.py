@@ -1,0 +1,231 @@
+"""Writes the generated sections of doc/datasheet.md and the results table of README.md from a sign-off run.
+
+python3 -m alkis.datasheet RUN_LABEL BUILD_FOLDER    (BUILD_FOLDER holds signoff/alkis and signoff/alkis_core)
+"""
+
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from alkis import area
+from model import budget
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+EXTRACTED = "transistors, extracted core"
+SCHEMATIC = "transistors, schematic"
+
+# row: (what the figure comes from, the bench that made it)
+ROWS = {
+    "function_tt": (EXTRACTED, "convert"),
+    "function": (EXTRACTED, "convert"),
+    "sensitivity": (EXTRACTED, "transfer"),
+    "sensitivity_extracted": ("transistors, extracted core as Magic gives it", "transfer (alkis_core.toml)"),
+    "linearity": (EXTRACTED, "transfer"),
+    "baseline": (EXTRACTED, "baseline, 16 samples"),
+    "drift": (EXTRACTED, "drift"),
+    "drift_mismatch": (EXTRACTED, "drift, 4 samples"),
+    "settling": (EXTRACTED, "settling"),
+    "detector_pm": (EXTRACTED, "loop"),
+    "startup": (SCHEMATIC, "startup"),
+    "power": (EXTRACTED, "power"),
+    "noise": ("estimate from .noise, extracted core", "noise"),
+    "ref_buffer_pm": (SCHEMATIC, "buffer_loop"),
+    "agnd_buffer_pm": (SCHEMATIC, "buffer_loop"),
+    "dse_pm": (SCHEMATIC, "dse_loop"),
+    "vout_hold": (EXTRACTED, "convert"),
+    "group_gap": (EXTRACTED, "convert"),
+    "powerup": (EXTRACTED, "powerup"),
+    "model_agreement": ("model against transistors, extracted core", "model"),
+    "model_sensitivity": ("model, parameters from block runs", "model_blocks"),
+    "logic_bench": ("RTL and gate-level netlist in Icarus", "logic"),
+    "logic_reset": ("RTL and gate-level netlist in Icarus", "logic"),
+    "flow_routing": ("routed sequencer, OpenROAD", "flow"),
+    "flow_setup_slow": ("routed sequencer, OpenROAD", "flow"),
+    "flow_hold_slow": ("routed sequencer, OpenROAD", "flow"),
+    "flow_setup_fast": ("routed sequencer, OpenROAD", "flow"),
+    "flow_hold_fast": ("routed sequencer, OpenROAD", "flow"),
+    "core_area": ("layout", "layout"),
+}
+
+
+class DatasheetError(RuntimeError):
+    pass
+
+
+def read_values(path):
+    """Rows of a sign-off run's values.csv, each row's values grouped by where they were taken."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"no {path}")
+    found = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{path}: unreadable line {record}") from None
+            found.setdefault(record["row"], []).append((record["where"], value, record.get("unit", "")))
+    if not found:
+        raise DatasheetError(f"{path} holds no value")
+    return found
+
+
+def read_limits(*paths):
+    limits = {}
+    for path in paths:
+        text = Path(path).read_text()
+        for block in re.split(r"\n(?=\[\[spec\]\])", text):
+            name = re.search(r'^name = "(\w+)"', block, re.MULTILINE)
+            if not block.startswith("[[spec]]") or not name:
+                continue
+            low = re.search(r"^min = (\S+)", block, re.MULTILINE)
+            high = re.search(r"^max = (\S+)", block, re.MULTILINE)
+            unit = re.search(r'^unit = "([^"]*)"', block, re.MULTILINE)
+            stretch = re.search(r"^stretch = true", block, re.MULTILINE)
+            limits[name.group(1)] = (low and float(low.group(1)), high and float(high.group(1)),
+                                     unit.group(1) if unit else "", bool(stretch))
+    return limits
+
+
+def limit_text(low, high, unit, stretch):
+    unit = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        text = f"{low:g} to {high:g}{unit}"
+    elif low is not None:
+        text = f"at least {low:g}{unit}"
+    elif high is not None:
+        text = f"at most {high:g}{unit}"
+    else:
+        text = "reported"
+    return text + (" (stretch)" if stretch else "")
+
+
+def value_text(entries):
+    values = [value for _, value, _ in entries]
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
+def where_text(entries):
+    return ", ".join(dict.fromkeys(where for where, _, _ in entries))
+
+
+def results_table(values, limits):
+    lines = ["| row | limit | figure | where | from | bench |", "|---|---|---|---|---|---|"]
+    for row, entries in values.items():
+        source, bench = ROWS.get(row, ("", ""))
+        low, high, unit, stretch = limits.get(row, (None, None, "", False))
+        lines.append(f"| {row} | {limit_text(low, high, unit, stretch)} | {value_text(entries)} | "
+                     f"{where_text(entries)} | {source} | {bench} |")
+    return "\n".join(lines)
+
+
+def budget_section(parameters, low_supply=None, high_supply=None):
+    design = budget.read_parameters(parameters)
+    supplies = {}
+    if low_supply:
+        supplies[3.0] = budget.read_parameters(low_supply)
+    if high_supply:
+        supplies[3.6] = budget.read_parameters(high_supply)
+    lines = ["| term | from the block runs | sensitivity error (%) | allowed (%) | baseline (mV) | allowed (mV) |",
+             "|---|---|---|---|---|---|"]
+    for term, result in budget.terms(design):
+        names = term.names if not callable(term.names) else ("cf1", "cf2", "c16")
+        shown = ", ".join(f"{name} {design[name]:.4g}" for name in names)
+        allowed_sens = "" if term.sens_allowed_pct is None else f"{term.sens_allowed_pct:g}"
+        allowed_base = "" if term.baseline_allowed_mv is None else f"{term.baseline_allowed_mv:g}"
+        lines.append(f"| {term.name} | {shown} | {result['sens_err_pct']:+.3f} | {allowed_sens} | "
+                     f"{result['baseline_mv']:+.4f} | {allowed_base} |")
+    total = budget.figures(design)
+    lines.append(f"| all terms together | | {total['sens_err_pct']:+.3f} | 2 | {total['baseline_mv']:+.4f} | 0.5 |")
+    report = budget.report(design, supplies)
+    sizing = report.split("\nsizing\n", 1)[1] if "\nsizing\n" in report else ""
+    return "\n".join(lines), sizing
+
+
+def area_section(core_area_um2, synth_log):
+    netlists = [ROOT / "build/xschem" / f"{cell}.spice" for cell in
+                ("ota_miller", "ota_buffer", "bias", "level_shifter", "level_shifter_critical", "cf_pair", "alkis_core")]
+    netlists += [ROOT / "spice/dse.spice", ROOT / "spice/excitation.spice", ROOT / "spice/decoupling.spice"]
+    subcircuits = {}
+    for path in netlists:
+        subcircuits |= area.read_subcircuits(path.read_text())
+    match = re.search(r"Chip area for module '\\sequencer': ([0-9.]+)", Path(synth_log).read_text())
+    if not match:
+        raise DatasheetError(f"no chip area in {synth_log}")
+    rows = [
+        ("alkis_core (both detectors and cf_pair)", 1, core_area_um2, "drawn, bounding box of the layout"),
+        ("dse", 1, area.block_area("dse", subcircuits), "device sum"),
+        ("ota_buffer (REF, agnd, agcd)", 3, area.block_area("ota_buffer", subcircuits), "device sum"),
+        ("decoupling_agnd", 1, area.block_area("decoupling_agnd", subcircuits), "device sum"),
+        ("decoupling_agcd", 1, area.block_area("decoupling_agcd", subcircuits), "device sum"),
+        ("level_shifter", 12, area.block_area("level_shifter", subcircuits), "device sum"),
+        ("level_shifter_critical", 12, area.block_area("level_shifter_critical", subcircuits), "device sum"),
+        ("bias", 1, area.block_area("bias", subcircuits), "device sum"),
+        ("excitation", 1, area.block_area("excitation", subcircuits), "device sum"),
+        ("sequencer", 1, float(match.group(1)), "standard-cell area from Liberty"),
+    ]
+    lines = ["| block | instances | um2 each | um2 in all | how |", "|---|---|---|---|---|"]
+    total = 0.0
+    for name, count, each, how in rows:
+        total += count * each
+        lines.append(f"| {name} | {count} | {each:,.0f} | {count * each:,.0f} | {how} |")
+    lines.append(f"| front end | | | {total:,.0f} | drawn core plus the device sums |")
+    device_sum = area.block_area("alkis_core", subcircuits)
+    return "\n".join(lines), device_sum
+
+
+def fill(path, section, text):
+    path = Path(path)
+    content = path.read_text()
+    begin, end = f"<!-- {section} begin -->", f"<!-- {section} end -->"
+    if begin not in content or end not in content:
+        raise DatasheetError(f"{path} has no {section} section")
+    head, rest = content.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    note = f"<!-- written by python3 -m alkis.datasheet; do not edit -->"
+    path.write_text(f"{head}{begin}\n{note}\n{text}\n{end}{tail}")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(__doc__.strip(), file=sys.stderr)
+        return 2
+    label, build = argv[0], Path(argv[1])
+    try:
+        values = read_values(build / "signoff/alkis/spec/values.csv")
+        values |= read_values(build / "signoff/alkis_core/spec/values.csv")
+        limits = read_limits(ROOT / "signoff/alkis.limits.toml", ROOT / "signoff/alkis.toml",
+                             ROOT / "signoff/alkis_core.limits.toml")
+        table = results_table(values, limits)
+        fill(ROOT / "README.md", "results", f"From {label}.\n\n{table}")
+        fill(ROOT / "doc/datasheet.md", "results", f"From {label}.\n\n{table}")
+
+        runs = build / "signoff/alkis/spec/model"
+        parameters = {corner: runs / corner / "params.txt" for corner in CORNERS}
+        terms, sizing = budget_section(parameters["tt"], parameters["ss_cold"], parameters["ff_hot"])
+        fill(ROOT / "doc/datasheet.md", "budget", f"Block runs of the `model` bench at tt in {label}.\n\n{terms}\n\n"
+             f"Sizing from the same parameters, with the ss_cold (3.0 V) and ff_hot (3.6 V) block runs for the "
+             f"injection allowance:\n\n```\n{sizing.rstrip()}\n```")
+
+        core = values.get("core_area")
+        if not core:
+            raise DatasheetError("the run has no core_area")
+        areas, device_sum = area_section(core[0][1], ROOT / "build/sequencer.synth.log")
+        fill(ROOT / "doc/datasheet.md", "area", f"{areas}\n\nThe drawn core is {core[0][1] / device_sum:.1f} times "
+             f"the sum of its own devices ({device_sum:,.0f} um2), so the blocks that are not drawn yet will grow "
+             f"by a similar factor.")
+    except (DatasheetError, budget.ParameterError, area.AreaError, OSError) as error:
+        print(f"alkis.datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,382 @@
+"""Block runs at one corner that give the model its parameters."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from alkis.figures import NOISE_GAIN, FigureError, need, readings
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# cells that signoff supplies in $SIGNOFF_NETLIST; a deck's own copies of them are dropped
+CELL_NETLISTS = re.compile(r"build/xschem/\w+\.spice")
+
+STRAY_PF = 150.0          # Cp2 of benches/electrodes.spice
+DET_WIRE_PF = 0.2         # wire load on det in spice/alkis_frontend.spice
+BIAS_UA = 10.0            # iout1 and iout2 of the bias cell, the detectors' op-amps
+LEVEL_STEP = 0.125        # second level of the switch and DSE runs, V
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def inline(path, seen=None):
+    """A deck's text with its relative includes expanded and the signoff cells left out."""
+    path = Path(path).resolve()
+    seen = set() if seen is None else seen
+    if path in seen:
+        return ""
+    seen.add(path)
+    lines = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and not match.group(1).startswith("/"):
+            target = (path.parent / match.group(1)).resolve()
+            if CELL_NETLISTS.search(str(target.relative_to(ROOT))):
+                continue
+            lines.append(f"* from {target.relative_to(ROOT)}")
+            lines.append(inline(target, seen))
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def body(path):
+    """An included file without its title line, for decks that begin with their own."""
+    return inline(path)
+
+
+class Corner:
+    """The header, cells and folder of one corner, from signoff's environment."""
+
+    def __init__(self, folder, header, netlist):
+        self.folder = Path(folder)
+        self.header = Path(header).read_text()
+        self.netlist = Path(netlist).read_text()
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+    @classmethod
+    def from_environment(cls):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+        if missing:
+            raise BlockError(f"not run by signoff: {', '.join(missing)} unset")
+        return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+    def run(self, name, circuit, control):
+        """Run one deck with ngspice in the corner's folder and return what it printed."""
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        deck.write_text(
+            f"ALKIS model block run: {name}\n{self.header}\n{self.netlist}\n{circuit}\n"
+            f".control\nset num_threads=1\n{control}\n.endc\n.end\n"
+        )
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BlockError(f"{name}: ngspice exit status {result.returncode}, see {log}")
+        errors = [line for line in log.read_text().splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
+        if errors:
+            raise BlockError(f"{name}: {errors[0].strip()}")
+        return readings(log.read_text())
+
+
+# supplies, reference and bias with its started state, as in the front end
+SUPPLIES = """
+.options rshunt=1e12
+vdd vdd 0 {vdd}
+vrefsrc vref_s 0 {vref}
+rrefsrc vref_s vref 1k
+xbias vdd 0 ib1 ib2 ib3 ib4 ib5 ib6 bias
+.nodeset v(xbias.vn)=0.714 v(xbias.vc)=1.533 v(xbias.vp)=2.268
+"""
+
+
+def amplifiers(corner):
+    """Buffer offsets at DC and the op-amps' open-loop gain at 1 Hz, each on its own bias output."""
+    circuit = SUPPLIES + """
+* buffers on their loads
+xref vdd 0 vref ref ib4 ota_buffer
+xagnd vdd 0 vref agnd ib5 ota_buffer
+xagcd vdd 0 vref agcd ib6 ota_buffer
+xdec agnd 0 decoupling_agnd
+xdeccd agcd 0 decoupling_agcd
+
+* op-amps at unity gain, a series source in the loop: A = |v(out)/v(inn)| at 1 Hz
+vin1 inn1 out1 dc 0 ac 1
+xdet1 vdd 0 agcd inn1 out1 ib1 0 ota_miller
+vin2 inn2 out2 dc 0 ac 1
+xdet2 vdd 0 agcd inn2 out2 ib2 0 ota_miller
+vin3 inn3 out3 dc 0 ac 1
+xdse vdd 0 agnd inn3 out3 ib3 vdd ota_miller
+.nodeset v(out1)={vref} v(out2)={vref} v(out3)={vref}
+""" + inline(ROOT / "spice/decoupling.spice")
+    control = """
+op
+let vos_ref = v(ref) - v(vref)
+let vos_agnd = v(agnd) - v(vref)
+let vos_agcd = v(agcd) - v(vref)
+let out_det1 = v(out1)
+let out_dse = v(out3)
+print vos_ref vos_agnd vos_agcd out_det1 out_dse
+ac lin 1 1 1
+let a_det1 = mag(v(out1))/mag(v(inn1))
+let a_det2 = mag(v(out2))/mag(v(inn2))
+let a_dse = mag(v(out3))/mag(v(inn3))
+print a_det1 a_det2 a_dse
+"""
+    values = corner.run("amplifiers", circuit, control)
+    names = ("vos_ref", "vos_agnd", "vos_agcd", "a_det1", "a_det2", "a_dse")
+    return dict(zip(names, need(values, *names)))
+
+
+def capacitors(corner):
+    """Cf of each detector as extracted, the rest of each input node, det's own share, and a lone 16 pF."""
+    circuit = f"""
+.options rshunt=1e12
+.param sn1=1 sn2=0 co1=1 co2=0 drive1=1 drive2=0 drivedet=0
+vdd vdd 0 {{vdd}}
+vag agcd 0 {{vref}}
+iib1 ib1 0 {BIAS_UA}u
+iib2 ib2 0 {BIAS_UA}u
+vsn1 gsn1 0 {{sn1*vdd}}
+vsn2 gsn2 0 {{sn2*vdd}}
+vco1 gco1 0 {{co1*vdd}}
+vco2 gco2 0 {{co2*vdd}}
+
+* Cf's output plate driven through its co switch, det held, so i(vdet) is the charge path of a transfer
+vo1 outf1 0 dc {{vref}} ac {{drive1}}
+vo2 outf2 0 dc {{vref}} ac {{drive2}}
+vdet det 0 dc {{vref}} ac {{drivedet}}
+xcore vdd 0 agcd det ib1 ib2 0 0 gco1 gsn1 0 0 gco2 gsn2 out1 outf1 out2 outf2 cfa1 cfa2 alkis_core
+
+* the unit geometry, eight in parallel
+v16 c16 0 dc 0 ac 1
+""" + "\n".join(f"xc16_{unit} c16 0 cap_cmim w=36.5u l=36.5u" for unit in range(1, 9))
+    control = """
+let w = 2*pi*1e4
+ac lin 1 1e4 1e4
+let cf1 = abs(imag(i(vdet)))/w
+let c16 = abs(imag(i(v16)))/w
+print cf1 c16
+alterparam sn1=0
+alterparam sn2=1
+alterparam co1=0
+alterparam co2=1
+alterparam drive1=0
+alterparam drive2=1
+reset
+ac lin 1 1e4 1e4
+let cf2 = abs(imag(i(vdet)))/w
+print cf2
+alterparam drive2=0
+alterparam drivedet=1
+reset
+ac lin 1 1e4 1e4
+let node2 = abs(imag(i(vdet)))/w
+print node2
+alterparam sn1=1
+alterparam sn2=0
+alterparam co1=1
+alterparam co2=0
+reset
+ac lin 1 1e4 1e4
+let node1 = abs(imag(i(vdet)))/w
+print node1
+alterparam sn1=0
+reset
+ac lin 1 1e4 1e4
+let det_off = abs(imag(i(vdet)))/w
+print det_off
+"""
+    values = corner.run("capacitors", circuit, control)
+    cf1, cf2, c16, node1, node2, det_off = need(values, "cf1", "cf2", "c16", "node1", "node2", "det_off")
+    return {
+        "cf1": cf1,
+        "cf2": cf2,
+        "cin1": node1 - cf1 - det_off,
+        "cin2": node2 - cf2 - det_off,
+        "cp2": (STRAY_PF + DET_WIRE_PF) * 1e-12 + det_off,
+        "c16": c16,
+    }
+
+
+# sequencer and clocks of the full-circuit benches, on the kit's standard cells
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SEQUENCER = f"""
+.include {STDCELLS}
+vddl vddl 0 {{vddl}}
+.param tphase=1u
+rphi1 phi1_s phi1 50
+rphi2 phi2_s phi2 50
+rrst rst_s rst_n 50
+xseq vddl 0 phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
++ smpa1 smpa2 smpa3 smpa4 smpb1 smpb2 smpb3 smpb4 sequencer
+"""
+
+
+def switches(corner, cf1, cf2, vref):
+    """Charge that each detector's switches leave on its input at the ends of auto-zero and transfer.
+
+    The detectors run their own phases on the electrodes with Cx = 0, their ground at two levels.
+    In frame 3 CD2 auto-zeroes in T4 of frame 2, transfers in T1 and holds in T2, and CD1 auto-zeroes
+    in T2, transfers in T3 and holds in T4. A charge q on the input moves the output by -q/Cf.
+    """
+    circuit = SEQUENCER + inline(ROOT / "build/sequencer.spice") + inline(ROOT / "benches/clocks.spice") + f"""
+.param vq={{vref}}
+vdd vdd 0 {{vdd}}
+vag agcd 0 {{vq}}
+iib1 ib1 0 {BIAS_UA}u
+iib2 ib2 0 {BIAS_UA}u
+xlfb1 vddl vdd 0 fb1 gfb1 nfb1 level_shifter_critical
+xlfb2 vddl vdd 0 fb2 gfb2 nfb2 level_shifter_critical
+xlaz1 vddl vdd 0 az1 gca1 gco1 level_shifter
+xlaz2 vddl vdd 0 az2 gca2 gco2 level_shifter
+xlsn vddl vdd 0 sn gsn1 gsn2 level_shifter
+xcore vdd 0 agcd det ib1 ib2 gfb1 gca1 gco1 gsn1 gfb2 gca2 gco2 gsn2 out1 out1 out2 out2 cfa1 cfa2 alkis_core
+xel exc det electrodes cx=0
+vexc exc 0 0
+* the sampling capacitors that track each output
+cl1 out1 0 2p
+cl2 out2 0 2p
+""" + inline(ROOT / "benches/electrodes.spice")
+    control = """
+optran 1 1 1 10n 20u 0
+save v(out1) v(out2)
+foreach level 0 1
+  if $level = 1
+    alterparam vq=%g
+    reset
+  end
+  tran 10n 13u 0 10n
+  meas tran az2_$level find v(out2) at=8.99u
+  meas tran ct2_$level find v(out2) at=9.99u
+  meas tran hd2_$level find v(out2) at=10.99u
+  meas tran az1_$level find v(out1) at=10.99u
+  meas tran ct1_$level find v(out1) at=11.99u
+  meas tran hd1_$level find v(out1) at=12.99u
+end
+""" % (vref + LEVEL_STEP)
+    values = corner.run("switches", circuit, control)
+    parameters = {}
+    for detector, cf in ((1, cf1), (2, cf2)):
+        charges = []
+        for level in (0, 1):
+            az, ct, hd = need(values, f"az{detector}_{level}", f"ct{detector}_{level}", f"hd{detector}_{level}")
+            charges.append((-cf * (ct - az), -cf * (hd - ct)))
+        parameters[f"q_az{detector}"] = charges[0][0]
+        parameters[f"dq_az{detector}"] = (charges[1][0] - charges[0][0]) / LEVEL_STEP
+        parameters[f"q_sn{detector}"] = charges[0][1]
+    return parameters
+
+
+def dse(corner):
+    """The DSE's gain and offset, its inputs held at two levels about the ground for four frames."""
+    shifters = inline(ROOT / "spice/alkis_frontend.spice")
+    keep = [line for line in shifters.splitlines() if re.match(r"x(ldz|lout|ls[ab]\d|lcf|lt\d|lsel|ltr[ab])\s", line)]
+    if len(keep) != 18:
+        raise BlockError(f"dse: found {len(keep)} of the DSE's 18 level shifters in spice/alkis_frontend.spice")
+    circuit = SEQUENCER + inline(ROOT / "build/sequencer.spice") + inline(ROOT / "benches/clocks.spice") + """
+.param level=0
+xagnd vdd 0 vref agnd ib5 ota_buffer
+xdec agnd 0 decoupling_agnd
+""" + SUPPLIES + "\n".join(line.replace(" vss ", " 0 ") for line in keep) + """
+* the detectors' outputs, each level about the ground and behind 50 ohm
+vo1 out1_s agnd {level}
+ro1 out1_s out1 50
+vo2 out2_s agnd {-level}
+ro2 out2_s out2 50
+xdse vdd 0 agnd out1 out2 vout dao dao ib3 gdz gout goutb gcfz gcfo gt1 gt2 gt3 gt4 gsela gselb gtra gtrb
++ gsa1 gsa2 gsa3 gsa4 gsb1 gsb2 gsb3 gsb4 dse
+cload vout 0 10p
+rload vout 0 1T
+""" + inline(ROOT / "spice/dse.spice") + inline(ROOT / "spice/decoupling.spice")
+    control = """
+optran 1 1 1 10n 20u 0
+save v(vout) v(agnd)
+foreach level 0 1
+  if $level = 1
+    alterparam level=%g
+    reset
+  end
+  tran 20n 16u 0 20n
+  let vdiff = v(vout) - v(agnd)
+  meas tran vout_b_$level find vdiff at=11.99u
+  meas tran vout_a_$level find vdiff at=15.99u
+end
+""" % LEVEL_STEP
+    values = corner.run("dse", circuit, control)
+    low = need(values, "vout_a_0", "vout_b_0")
+    high = need(values, "vout_a_1", "vout_b_1")
+    gains = [(h - l) / LEVEL_STEP for h, l in zip(high, low)]
+    return {"dse_gain": sum(gains) / 2, "dse_offset": sum(low) / 2}
+
+
+def noise(corner):
+    """rms noise of one charge transfer at a detector output, from the noise bench's .noise runs."""
+    circuit = inline(ROOT / "benches/noise.sp").split("\n", 1)[1].split(".control", 1)
+    if len(circuit) != 2:
+        raise BlockError("noise: benches/noise.sp has no .control section")
+    values = corner.run("noise", circuit[0], circuit[1].rsplit(".endc", 1)[0])
+    out_ct, cfa_az = need(values, "out_ct", "cfa_az")
+    return {"noise_v": math.sqrt(out_ct ** 2 + (NOISE_GAIN * cfa_az) ** 2)}
+
+
+def span(corner):
+    """The transistors' span from Cx = 0 to 2 pF: the convert bench on the whole front end."""
+    circuit = (f".include {STDCELLS}\n" + inline(ROOT / "benches/convert.sp").split("\n", 1)[1]).split(".control", 1)
+    if len(circuit) != 2:
+        raise BlockError("span: benches/convert.sp has no .control section")
+    control = circuit[1].rsplit(".endc", 1)[0]
+    return corner.run("span", circuit[0], control)
+
+
+def parameters(corner):
+    environment = os.environ
+    found = {
+        "corner": environment.get("SIGNOFF_CORNER", "unnamed"),
+        "temp_c": float(environment.get("SIGNOFF_TEMP", "nan")),
+        "vdd": float(environment.get("SIGNOFF_VDD", "nan")),
+        "vref": float(environment.get("SIGNOFF_VREF", "nan")),
+    }
+    for name in ("temp_c", "vdd", "vref"):
+        if math.isnan(found[name]):
+            raise BlockError(f"the corner gives no {name}")
+    found |= amplifiers(corner)
+    found |= capacitors(corner)
+    found |= switches(corner, found["cf1"], found["cf2"], found["vref"])
+    found |= dse(corner)
+    found |= noise(corner)
+    return found
+
+
+def write(found, path):
+    lines = ["# model parameters from the block runs of model/blocks.py"]
+    for name, value in found.items():
+        lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.9g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=None, help="parameter file (default: params.txt in SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    try:
+        corner = Corner.from_environment()
+        found = parameters(corner)
+    except (BlockError, FigureError, OSError) as error:
+        print(f"model.blocks: {error}", file=sys.stderr)
+        return 1
+    write(found, arguments.out or corner.folder / "params.txt")
+    for name, value in found.items():
+        if not isinstance(value, str):
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

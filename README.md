@@ -10,7 +10,7 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
                                  ║ Cx 0..2 pF      ┌─► SN1 ─► CD1 ─► out1 ─► DSE ─► vout
                                 det ══ Cp2 150 pF ─┤                         ▲
                                                    └─► SN2 ─► CD2 ─► out2 ───┘
- phi1, phi2, rst_n (1.2 V) ─► sequencer (sg13g2_stdcell) ─► 23 level shifters (1.2 V to vdd) ─► switch gates
+ phi1, phi2, rst_n (1.2 V) ─► sequencer (sg13g2_stdcell) ─► 24 level shifters (1.2 V to vdd) ─► switch gates
  bias (beta multiplier on rppd, with start-up) ─► CD1, CD2, DSE, REF and both AGND buffers
 ```
 
@@ -80,6 +80,8 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 | `make powerup` | the power-up case at typical (vdd before vddl and a late reset), also a row of `make check` |
 | `make model-budget`, `make model-records` | the error budget and the model's temperature, linearity and noise records (`doc/model.md`) |
 | `make layout-png` | writes the layout picture `doc/alkis_core_layout.png` |
+| `make logic` | runs the sequencer's self-checking bench around the model and its reset test in Icarus, each on the RTL and on the gate-level netlist (about 15 s) |
+| `make flow` | takes the sequencer through the kit's stock OpenROAD flow in `build/flow` and times it at the slow and fast corners (about a minute) |
 
 `.ci/run` installs what the build uses and runs `make check`. `signoff sim signoff/alkis.toml tenframes --corner tt` runs ten frames from rst_n, the run that covers the operating point of the full-circuit benches.
 
@@ -132,6 +134,27 @@ In each detector the input pair is drawn as two rows of two-finger units, ABBAAB
 | out1, outf1, out2, outf2 | Metal4 | bottom edge, below each detector's output |
 | cfa1, cfa2 | Metal4 | the Cf top-plate wires beside the array |
 
+### Sequencer verification
+
+The logic bench (`tb/sequencer_tb.sv`) drives the sequencer with the 250 kHz clocks and feeds its outputs to the real-number model with ideal parameters (`tests/cases/model_ideal.txt`). It makes five runs, at Cx of 0, 0.5, 1, 1.5 and 2 pF, each started by a reset in a different phase with the clocks running. In every run it checks the safe state from the reset to the first phi1 edge, the phase table of the Timing section in the middle and at the end of every phase, the alternation of the DSE banks, and vout against Cx times 62.5 mV/pF within 10 uV at the end of every phase from the third frame on. It also samples the switch pairs below every nanosecond.
+
+| pair | what goes wrong if both conduct |
+|---|---|
+| S_EH and S_EL (eh) | REF buffer shorted to vss |
+| SN1 and SN2 (sn) | the two detector inputs joined at det |
+| CA and CO of each detector (az1, az2) | detector output shorted to agcd |
+| CFZ and CFO of the DSE (dz) | DSE op-amp output shorted to agnd |
+| DSE output switch (sn) and DSE auto-zero (dz) | the op-amp offset overwrites the held vout |
+| tra and trb, outside auto-zero | the two banks share their charge |
+| a bank's transfer switch and its sampling switches, outside auto-zero | slots 3 and 4 tie the summing node to agnd |
+| a tracking switch, the select of a bank and that bank's transfer switch | a detector output is shorted onto the summing node or agnd |
+
+The first five pairs hang on the two outputs of one level shifter, so in the logic they can only both conduct while their control is unknown, and the bench counts that as a failure. fb and az of one detector are no pair, because both on is the auto-zero. The safe state has both banks on the summing node and every sampling switch closed, which is harmless only because dz holds the summing node on agnd, hence the auto-zero exceptions.
+
+The reset test (`tb/reset_test.sv`) starts eleven copies of the sequencer with every register unknown and asserts rst_n with the clocks stopped low, stopped in T1 and in T3, mid-phase, on clock edges, as a 2 ns pulse, after frames from unknown and twice in a row. Any output that is unknown from 5 ns after the assertion to the end of the case is counted. The gate-level runs use a copy of the kit's cell models without their `ifnone` paths, which Icarus can't read (`doc/failures/icarus-ifnone-cell-models.md`). Icarus runs no timing checks, so a release of rst_n on a phi1 edge (a recovery violation in silicon) shows here as a clean 0 or 1.
+
+`flow/run.py` runs the stock flow with the slow and fast Liberty, then reads the routed database into a fresh OpenROAD once for each corner, with that corner's Liberty alone, the extracted parasitics and the SDC. Both clocks have a 4 us period with phi2 2 us after phi1, and a 5 % derate applies early and late. rst_n is taken to change within 500 ns after phi2 falls, which keeps its recovery and removal checks in T4. Every output must settle within 10 ns of the clock edge that moves it, which includes the paths from the clock ports through the phase decode. Routing violations are the detailed router's last count plus the antenna violations. The clock tree is built without latency balancing (`doc/failures/flow-cts-delay-buffers.md`).
+
 ### Files
 
 | folder | contents |
@@ -140,10 +163,12 @@ In each detector the input pair is drawn as two rows of two-finger units, ABBAAB
 | `spice/` | excitation, DSE, ground decoupling and the front end |
 | `layout/` | the core's Magic script, the EXTBlock fix-up, the finger merge of its extraction and the picture's script |
 | `rtl/`, `synth/` | the sequencer, its Yosys script and the writer of its transistor-level SPICE netlist |
+| `tb/` | the sequencer's logic bench, its reset test and their runner |
+| `flow/` | the sequencer's OpenROAD configuration, SDC, track and routing settings, and the flow script |
 | `benches/` | ngspice decks, one a bench, and the fixtures that they include; `clocks.spice` is written by `edges.py` |
 | `alkis/` | the figure code that turns each deck's readings into the figures the limits name |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossings, outside CI, and the writer of `doc/crossings.md` |
-| `model/` | the error budget, the real-number model behind the sequencer, its testbench and the record writers |
-| `tests/` | tests of the figure code, the netlist writer, the budget and the model; `tests/faults/` holds the planted faults |
+| `model/` | the error budget, the block runs that give the model its parameters, the real-number model behind the sequencer, its testbench and the record writers |
+| `tests/` | tests of the figure code, the netlist writer, the budget, the model and the logic runners; `tests/faults/` holds the planted faults and `tests/cases/` the inputs that we wrote for tests |
 | `doc/` | the design review table, the crossings table, the layout picture and one note a design failure |

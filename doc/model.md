@@ -36,9 +36,20 @@ One `name value` pair a line in SI units, `#` starts a comment. Every name below
 | dse_gain, dse_offset | DSE gain per volt of the quarter-sum, and vout - agnd with all samples at VQ |
 | q_az1, q_az2, dq_az1, dq_az2 | auto-zero switch charge on the inverting input at VQ, C, and its change per volt of level, C/V |
 | q_sn1, q_sn2 | det switch charge on the Cf input plate at the start of hold, C |
-| noise_v | rms noise of one phase sample at a detector output, V |
+| noise_v | rms noise of one charge transfer at a detector output, common to its transfer and hold samples, V |
 
-The files in `tests/cases/params_dev_*.txt` were made by hand for development. Their figures are not design figures. The design's files come from `python3 -m model.blocks --corner tt --temp T --out FILE`.
+The design's files come from the block runs of `model/blocks.py`, which the model's benches in `signoff/alkis.toml` make at every corner and `make model-records` makes at typical and seven temperatures (`model/records.toml`). Each block run is an ngspice deck on signoff's models and cells of the corner, so the core is its extraction:
+
+| parameters | block run |
+|---|---|
+| vos_ref, vos_agnd, vos_agcd | the three buffers on the bias cell and their decoupling, operating point |
+| a_det1, a_det2, a_dse | each op-amp at unity gain on its own bias output, a series source in the loop, gain at 1 Hz |
+| cf1, cf2, cin1, cin2, cp2, c16 | AC at 10 kHz on the extracted core: the charge from each Cf output plate into det, the whole input node, det alone, and eight cap_cmim units of the Cf geometry |
+| q_az1, q_az2, dq_az1, dq_az2, q_sn1, q_sn2 | the extracted core with its shifters and the sequencer on the electrodes at Cx = 0, 13 us, with agcd at vref and 125 mV above it; the output steps at the ends of auto-zero and transfer times -Cf |
+| dse_gain, dse_offset | the DSE with its shifters, the sequencer and the AGND buffer, out1 and out2 from sources at agnd and 125 mV apart, four frames each |
+| noise_v | the `noise` bench's .noise runs of a detector in charge transfer and auto-zero |
+
+The block run moves the level on the auto-zero switch with the ground, since in ALKIS the switch opens at VQ before the output moves. Applied to y, as above, dq_az therefore overstates the signal-dependent part rather than leaving it out. The files in `tests/cases/params_dev_*.txt` were made by hand for the tests, and their figures are not design figures.
 
 ## Budget
 
@@ -61,7 +72,7 @@ The functions `figures`, `output`, `phase_samples`, `terms`, `gain_needed`, `cf_
 | cx | input real | capacitance under test, F |
 | vout | output real | vout - agnd, V |
 
-Real ports work in Icarus 13 with `-g2012`. The model reads its parameters from `+params=FILE` and fails at time 0 on a missing, repeated or garbled name. `+noise` adds gaussian noise of noise_v rms to every phase sample as the bottom-plate switch opens, from `$dist_normal` with `+seed=N` (1 by default).
+Real ports work in Icarus 13 with `-g2012`. The model reads its parameters from `+params=FILE` and fails at time 0 on a missing, repeated or garbled name. `+noise` adds gaussian noise of noise_v rms to each detector output at the start of each charge transfer, kept through its hold, so that the transfer and hold samples carry the same draw (`$dist_normal` with `+seed=N`, 1 by default).
 
 Each detector follows its own controls. fb and az high is auto-zero, fb alone is reset, fb low with det on the detector is charge transfer, and otherwise it holds. The model acts 1 ns after a control changes, because the zero-delay sequencer can reach a state over several delta cycles, and it takes exc from before the edge, since the critical switches open ahead of the excitation switches. A DSE slot tracks its detector while its trk and smp bits are high in the bank that sel picks, and keeps the value when smp falls. While dz is low, the bank whose tr is high and whose smp bits are low is on the summing node, and vout takes the result while sn is high.
 
@@ -81,11 +92,9 @@ A record ends with `# end`, and `model/measure.py` refuses one without it. It al
 
 | target | record |
 |---|---|
-| `make model-budget` | the budget of `build/model/params_tt_27.txt` |
-| `make model-figures` | sensitivity error, line deviation and baseline from the model |
-| `make model-records` | temperature sweep, linearity and noise at tt into `model/records/tt/` |
-| `make model-records-development` | the same from the hand-made files into `model/records/development/` |
+| `make model-budget` | the budget of the block runs at tt, 27 C |
+| `make model-records` | temperature sweep, linearity and noise at tt into `model/records/tt/`, and the budget beside them |
 
 The temperature sweep runs the model at every 1 C from -40 to 105 C at Cx = 0 and 1 pF, with each parameter interpolated linearly between the files of the nearest temperatures. It refuses a temperature outside the files and files of mixed corners. It gives the baseline drift in fF at 62.5 mV/pF and the output's temperature coefficient at 1 pF from 25 to 100 C, which Peng and Chan give as 0.045 mV/C (section IV, Table V). The linearity record takes 0 to 2 pF in 10 fF steps through both banks, and the noise record takes 10,000 frames at 1 pF with seed 1 and gives the spread of single frames and of 25-frame averages. Each record folder holds a CSV, a summary with the command, a PNG and `run.log` with the exit status.
 
-The plots need matplotlib, which the machine image does not have. We ran the records with matplotlib from pip in a separate environment (`make model-records-development PYTHON=...`).
+The plots need matplotlib, which the machine image does not have, so the records were made with a Python that has it from pip (`make model-records PYTHON=...`). CI does not make them.
