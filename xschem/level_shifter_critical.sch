@@ -4,126 +4,187 @@ K {}
 V {}
 S {}
 E {}
-T {level shifter, critical group} -400 -620 0 0 0.4 0.4 {}
-T {starts to open at the edge with a controlled fall, closes about 45 ns after it} -400 -580 0 0 0.25 0.25 {}
-C {iopin.sym} -380 -520 0 0 {name=p1 lab=vddl}
-C {iopin.sym} -380 -500 0 0 {name=p2 lab=vdd}
-C {iopin.sym} -380 -480 0 0 {name=p3 lab=vss}
-C {ipin.sym} -380 -460 0 0 {name=p4 lab=in}
-C {opin.sym} -380 -440 0 0 {name=p5 lab=out}
-C {opin.sym} -380 -420 0 0 {name=p6 lab=outb}
-
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -300 -200 0 0 {name=x1 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {lab_pin.sym} -340 -200 0 0 {name=l1 lab=in}
-C {lab_pin.sym} -260 -200 0 1 {name=l2 lab=inb}
-T {complement on vddl} -340 -170 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} -140 -300 0 0 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -120 -330 0 1 {name=l3 lab=vdd}
-C {lab_pin.sym} -160 -300 0 0 {name=l4 lab=x}
-C {lab_pin.sym} -120 -270 0 1 {name=l5 lab=xb}
-C {lab_pin.sym} -120 -300 0 1 {name=l6 lab=vdd}
-T {weak latch} -220 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -140 -200 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 -230 0 1 {name=l7 lab=xb}
-C {lab_pin.sym} -160 -200 0 0 {name=l8 lab=in}
-C {lab_pin.sym} -120 -170 0 1 {name=l9 lab=vss}
-C {lab_pin.sym} -120 -200 0 1 {name=l10 lab=vss}
-T {beats the latch at 1.08 V} -220 -140 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l11 lab=vdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l12 lab=xb}
-C {lab_pin.sym} 20 -270 0 1 {name=l13 lab=x}
-C {lab_pin.sym} 20 -300 0 1 {name=l14 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 1 {name=l15 lab=x}
-C {lab_pin.sym} -20 -200 0 0 {name=l16 lab=inb}
-C {lab_pin.sym} 20 -170 0 1 {name=l17 lab=vss}
-C {lab_pin.sym} 20 -200 0 1 {name=l18 lab=vss}
-
-C {sg13g2_pr/cap_cpara.sym} -60 -80 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -60 -110 0 1 {name=l19 lab=x}
-C {lab_pin.sym} -60 -50 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -20 -80 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -20 -110 0 1 {name=l21 lab=xb}
-C {lab_pin.sym} -20 -50 0 1 {name=l22 lab=vss}
-
-T {out follows in} 140 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 -290 0 0 {name=M5 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 -320 0 1 {name=l25 lab=vdd}
-C {lab_pin.sym} 120 -290 0 0 {name=l26 lab=x}
-C {lab_pin.sym} 160 -260 0 1 {name=l27 lab=ya}
-C {lab_pin.sym} 160 -290 0 1 {name=l28 lab=vdd}
-T {charges C1 in a few ns} 180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 -200 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 -230 0 1 {name=l29 lab=ya}
-C {lab_pin.sym} 120 -200 0 0 {name=l30 lab=x}
-C {lab_pin.sym} 160 -170 0 1 {name=l31 lab=na}
-C {lab_pin.sym} 160 -200 0 1 {name=l32 lab=vss}
-C {sg13g2_pr/rppd.sym} 160 -110 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 160 -140 0 1 {name=l33 lab=na}
-C {lab_pin.sym} 160 -80 0 1 {name=l34 lab=vss}
-T {closing delay, 36 kohm} 180 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 -200 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 -230 0 1 {name=l35 lab=ya}
-C {lab_pin.sym} 260 -170 0 1 {name=l36 lab=vss}
-T {1 pF} 280 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 -290 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 -320 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 360 -290 0 0 {name=l38 lab=ya}
-C {lab_pin.sym} 400 -260 0 1 {name=l39 lab=out}
-C {lab_pin.sym} 400 -290 0 1 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 -200 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 -230 0 1 {name=l41 lab=out}
-C {lab_pin.sym} 360 -200 0 0 {name=l42 lab=ya}
-C {lab_pin.sym} 400 -170 0 1 {name=l43 lab=fa}
-C {lab_pin.sym} 400 -200 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 -110 0 0 {name=R5 w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 -140 0 1 {name=l71 lab=fa}
-C {lab_pin.sym} 400 -80 0 1 {name=l72 lab=vss}
-T {controlled fall, 28 kohm} 420 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 480 -200 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 -230 0 1 {name=l73 lab=out}
-C {lab_pin.sym} 480 -170 0 1 {name=l74 lab=vss}
-T {0.15 pF, fall about 15 ns} 500 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 -200 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 560 -230 0 1 {name=l45 lab=out}
-C {lab_pin.sym} 560 -170 0 1 {name=l46 lab=vss}
-
-T {outb follows the complement} 140 40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 140 210 0 0 {name=M9 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 160 180 0 1 {name=l49 lab=vdd}
-C {lab_pin.sym} 120 210 0 0 {name=l50 lab=xb}
-C {lab_pin.sym} 160 240 0 1 {name=l51 lab=yb}
-C {lab_pin.sym} 160 210 0 1 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 140 300 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 160 270 0 1 {name=l53 lab=yb}
-C {lab_pin.sym} 120 300 0 0 {name=l54 lab=xb}
-C {lab_pin.sym} 160 330 0 1 {name=l55 lab=nb}
-C {lab_pin.sym} 160 300 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/rppd.sym} 160 390 0 0 {name=R4 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 160 360 0 1 {name=l57 lab=nb}
-C {lab_pin.sym} 160 420 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 300 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 260 270 0 1 {name=l59 lab=yb}
-C {lab_pin.sym} 260 330 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 380 210 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 180 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} 360 210 0 0 {name=l62 lab=yb}
-C {lab_pin.sym} 400 240 0 1 {name=l63 lab=outb}
-C {lab_pin.sym} 400 210 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 380 300 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 400 270 0 1 {name=l65 lab=outb}
-C {lab_pin.sym} 360 300 0 0 {name=l66 lab=yb}
-C {lab_pin.sym} 400 330 0 1 {name=l67 lab=fb}
-C {lab_pin.sym} 400 300 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/rppd.sym} 400 390 0 0 {name=R6 w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 360 0 1 {name=l75 lab=fb}
-C {lab_pin.sym} 400 420 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 480 300 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 270 0 1 {name=l77 lab=outb}
-C {lab_pin.sym} 480 330 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 300 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 560 270 0 1 {name=l69 lab=outb}
-C {lab_pin.sym} 560 330 0 1 {name=l70 lab=vss}
+T {level shifter, critical group} -200 -420 0 0 0.4 0.4 {}
+T {starts to open at the edge with a controlled fall, closes about 45 ns after it} -200 -380 0 0 0.25 0.25 {}
+T {x1 runs on vddl} -190 190 0 0 0.2 0.2 {}
+T {complement on vddl} -80 150 0 0 0.2 0.2 {}
+T {weak latch} 110 -250 0 0 0.2 0.2 {}
+T {beats the latch at 1.08 V} -20 20 0 0 0.2 0.2 {}
+T {out follows in} 380 -340 0 0 0.25 0.25 {}
+T {charges C1 in a few ns} 450 -240 0 0 0.2 0.2 {}
+T {1 pF} 510 -100 0 0 0.2 0.2 {}
+T {controlled fall, 28 kohm} 660 -40 0 0 0.2 0.2 {}
+T {0.15 pF, fall about 15 ns} 710 -100 0 0 0.2 0.2 {}
+T {closing delay, 36 kohm} 450 -40 0 0 0.2 0.2 {}
+T {outb follows the complement} 960 -340 0 0 0.25 0.25 {}
+N -200 -40 -140 -40 {}
+N -140 -40 -140 130 {}
+N -140 -40 40 -40 {}
+N -140 130 -80 130 {}
+N -100 -280 60 -280 {}
+N -100 60 80 60 {}
+N 0 130 120 130 {}
+N 60 -280 80 -280 {}
+N 60 -200 60 -280 {}
+N 80 -280 220 -280 {}
+N 80 -230 80 -280 {}
+N 80 -200 60 -200 {}
+N 80 -170 80 -150 {}
+N 80 -150 80 -140 {}
+N 80 -140 0 -140 {}
+N 80 -140 80 -110 {}
+N 80 -110 80 -70 {}
+N 80 -40 100 -40 {}
+N 80 -10 80 60 {}
+N 80 60 100 60 {}
+N 100 -40 100 60 {}
+N 100 60 200 60 {}
+N 120 -200 140 -200 {}
+N 120 130 280 130 {}
+N 140 -200 140 -130 {}
+N 140 -130 220 -130 {}
+N 160 -200 160 -110 {}
+N 160 -110 80 -110 {}
+N 180 -200 160 -200 {}
+N 200 -40 200 60 {}
+N 200 60 220 60 {}
+N 220 -280 240 -280 {}
+N 220 -230 220 -280 {}
+N 220 -200 240 -200 {}
+N 220 -170 220 -150 {}
+N 220 -150 220 -130 {}
+N 220 -130 220 -70 {}
+N 220 -130 320 -130 {}
+N 220 -40 200 -40 {}
+N 220 -10 220 60 {}
+N 220 60 320 60 {}
+N 240 -280 420 -280 {}
+N 240 -200 240 -280 {}
+N 280 -40 260 -40 {}
+N 280 130 280 -40 {}
+N 320 -130 380 -130 {}
+N 320 -70 320 60 {}
+N 320 60 420 60 {}
+N 380 -190 380 -130 {}
+N 380 -130 380 -110 {}
+N 420 -280 440 -280 {}
+N 420 -220 420 -280 {}
+N 420 -190 440 -190 {}
+N 420 -160 420 -150 {}
+N 420 -150 420 -140 {}
+N 420 -150 450 -150 {}
+N 420 -110 440 -110 {}
+N 420 -20 420 60 {}
+N 420 60 440 60 {}
+N 440 -280 640 -280 {}
+N 440 -190 440 -280 {}
+N 440 -110 440 60 {}
+N 440 60 480 60 {}
+N 450 -150 480 -150 {}
+N 480 -150 600 -150 {}
+N 480 -90 480 60 {}
+N 480 60 640 60 {}
+N 600 -190 600 -150 {}
+N 600 -150 600 -110 {}
+N 640 -280 660 -280 {}
+N 640 -220 640 -280 {}
+N 640 -190 660 -190 {}
+N 640 -160 640 -150 {}
+N 640 -150 640 -140 {}
+N 640 -150 700 -150 {}
+N 640 -110 660 -110 {}
+N 640 -20 640 60 {}
+N 640 60 660 60 {}
+N 660 -280 1000 -280 {}
+N 660 -190 660 -280 {}
+N 660 -110 660 60 {}
+N 660 60 700 60 {}
+N 700 -150 760 -150 {}
+N 700 -90 700 60 {}
+N 700 60 760 60 {}
+N 760 -150 820 -150 {}
+N 760 -90 760 60 {}
+N 760 60 1000 60 {}
+N 920 -130 960 -130 {}
+N 960 -190 960 -130 {}
+N 960 -130 960 -110 {}
+N 1000 -280 1020 -280 {}
+N 1000 -220 1000 -280 {}
+N 1000 -190 1020 -190 {}
+N 1000 -160 1000 -150 {}
+N 1000 -150 1000 -140 {}
+N 1000 -150 1030 -150 {}
+N 1000 -110 1020 -110 {}
+N 1000 -20 1000 60 {}
+N 1000 60 1020 60 {}
+N 1020 -280 1220 -280 {}
+N 1020 -190 1020 -280 {}
+N 1020 -110 1020 60 {}
+N 1020 60 1060 60 {}
+N 1030 -150 1060 -150 {}
+N 1060 -150 1180 -150 {}
+N 1060 -90 1060 60 {}
+N 1060 60 1220 60 {}
+N 1180 -190 1180 -150 {}
+N 1180 -150 1180 -110 {}
+N 1220 -280 1240 -280 {}
+N 1220 -220 1220 -280 {}
+N 1220 -190 1240 -190 {}
+N 1220 -160 1220 -150 {}
+N 1220 -150 1220 -140 {}
+N 1220 -150 1280 -150 {}
+N 1220 -110 1240 -110 {}
+N 1220 -20 1220 60 {}
+N 1220 60 1240 60 {}
+N 1240 -280 1360 -280 {}
+N 1240 -190 1240 -280 {}
+N 1240 -110 1240 60 {}
+N 1240 60 1280 60 {}
+N 1280 -150 1340 -150 {}
+N 1280 -90 1280 60 {}
+N 1280 60 1340 60 {}
+N 1340 -150 1400 -150 {}
+N 1340 -90 1340 60 {}
+N 1340 60 1360 60 {}
+C {iopin.sym} -200 180 2 0 {name=p1 lab=vddl}
+C {iopin.sym} -100 -280 2 0 {name=p2 lab=vdd}
+C {iopin.sym} -100 60 2 0 {name=p3 lab=vss}
+C {ipin.sym} -200 -40 0 0 {name=p4 lab=in}
+C {opin.sym} 820 -150 0 0 {name=p5 lab=out}
+C {opin.sym} 1400 -150 0 0 {name=p6 lab=outb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -40 130 0 0 {name=x1 VDD=vddl VSS=vss prefix=sg13g2_ }
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 1 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 -40 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 1 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 320 -100 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 0 -110 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -190 0 0 {name=M5 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -110 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 420 -50 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 480 -120 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -190 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -110 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 640 -50 0 0 {name=R5 w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 700 -120 0 0 {name=C3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 -120 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 980 -190 0 0 {name=M9 l=0.45u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 -110 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1000 -50 0 0 {name=R4 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1060 -120 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -190 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 -110 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1220 -50 0 0 {name=R6 w=0.5e-6 l=54e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1280 -120 0 0 {name=C4 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1340 -120 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
+C {lab_wire.sym} 120 130 0 0 {name=l1 sig_type=std_logic lab=inb}
+C {lab_wire.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=xb}
+C {lab_wire.sym} 220 -150 0 0 {name=l3 sig_type=std_logic lab=x}
+C {lab_pin.sym} 0 -80 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 420 -80 0 1 {name=l5 sig_type=std_logic lab=na}
+C {lab_wire.sym} 450 -150 0 0 {name=l6 sig_type=std_logic lab=ya}
+C {lab_wire.sym} 640 -80 0 1 {name=l7 sig_type=std_logic lab=fa}
+C {lab_wire.sym} 1000 -80 0 1 {name=l8 sig_type=std_logic lab=nb}
+C {lab_pin.sym} 920 -130 0 0 {name=l9 sig_type=std_logic lab=xb}
+C {lab_wire.sym} 1030 -150 0 0 {name=l10 sig_type=std_logic lab=yb}
+C {lab_wire.sym} 1220 -80 0 1 {name=l11 sig_type=std_logic lab=fb}

@@ -4,155 +4,234 @@ K {}
 V {}
 S {}
 E {}
-T {Unity-gain buffer, PMOS folded cascode into an NMOS source follower} -300 -600 0 0 0.3 0.3 {}
-C {iopin.sym} -300 -520 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -300 -490 0 0 {name=p2 lab=vss}
-C {ipin.sym} -300 -460 0 0 {name=p3 lab=in}
-C {opin.sym} -300 -430 0 0 {name=p4 lab=out}
-C {iopin.sym} -300 -400 0 0 {name=p5 lab=ibias}
-T {bias} -40 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=M1 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=ibias}
-C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {mirror reference, 2 unit fingers} -60 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -400 0 0 {name=M2 l=2u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 -430 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} 230 -400 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 270 -370 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 270 -400 0 1 {name=l8 lab=vdd}
-T {tail, 4x ibias} 190 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=M3 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -430 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 480 -400 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 520 -370 0 1 {name=l11 lab=nbias}
-C {lab_pin.sym} 520 -400 0 1 {name=l12 lab=vdd}
-T {feeds the nbias diode, 1x} 440 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 750 -400 0 0 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 770 -430 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 730 -400 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 770 -370 0 1 {name=l15 lab=ncasc}
-C {lab_pin.sym} 770 -400 0 1 {name=l16 lab=vdd}
-T {feeds the cascode bias, 0.5x} 690 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M5 l=8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l17 lab=nbias}
-C {lab_pin.sym} -20 100 0 0 {name=l18 lab=nbias}
-C {lab_pin.sym} 20 130 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 20 100 0 1 {name=l20 lab=vss}
-T {sink reference, same fingers as M9} -60 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 250 100 0 0 {name=M6 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 270 70 0 1 {name=l21 lab=ncasc}
-C {lab_pin.sym} 230 100 0 0 {name=l22 lab=ncasc}
-C {lab_pin.sym} 270 130 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 270 100 0 1 {name=l24 lab=vss}
-T {weak diode, keeps sinks saturated} 190 160 0 0 0.2 0.2 {}
-T {input pair} 190 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -150 0 0 {name=M7 l=1.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 270 -180 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} 230 -150 0 0 {name=l26 lab=in}
-C {lab_pin.sym} 270 -120 0 1 {name=l27 lab=fold1}
-C {lab_pin.sym} 270 -150 0 1 {name=l28 lab=tail}
-T {150 um2, offset sigma near 0.8 mV} 190 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=M8 l=1.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -180 0 1 {name=l29 lab=tail}
-C {lab_pin.sym} 480 -150 0 0 {name=l30 lab=out}
-C {lab_pin.sym} 520 -120 0 1 {name=l31 lab=fold2}
-C {lab_pin.sym} 520 -150 0 1 {name=l32 lab=tail}
-T {matched to M7, own well} 440 -90 0 0 0.2 0.2 {}
-T {folded cascode} 940 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=M13 l=4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -430 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 980 -400 0 0 {name=l34 lab=mirror}
-C {lab_pin.sym} 1020 -370 0 1 {name=l35 lab=mirror}
-C {lab_pin.sym} 1020 -400 0 1 {name=l36 lab=vdd}
-T {long L, low gm for offset} 940 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1250 -400 0 0 {name=M14 l=4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 -430 0 1 {name=l37 lab=vdd}
-C {lab_pin.sym} 1230 -400 0 0 {name=l38 lab=mirror}
-C {lab_pin.sym} 1270 -370 0 1 {name=l39 lab=gate}
-C {lab_pin.sym} 1270 -400 0 1 {name=l40 lab=vdd}
-T {its ro sets most of the gain} 1190 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -150 0 0 {name=M11 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -180 0 1 {name=l41 lab=mirror}
-C {lab_pin.sym} 980 -150 0 0 {name=l42 lab=ncasc}
-C {lab_pin.sym} 1020 -120 0 1 {name=l43 lab=fold1}
-C {lab_pin.sym} 1020 -150 0 1 {name=l44 lab=vss}
-T {cascode, 15 uA at REF} 940 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 -150 0 0 {name=M12 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 -180 0 1 {name=l45 lab=gate}
-C {lab_pin.sym} 1230 -150 0 0 {name=l46 lab=ncasc}
-C {lab_pin.sym} 1270 -120 0 1 {name=l47 lab=fold2}
-C {lab_pin.sym} 1270 -150 0 1 {name=l48 lab=vss}
-T {matched to M11} 1190 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 100 0 0 {name=M9 l=8u w=28u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=l49 lab=fold1}
-C {lab_pin.sym} 980 100 0 0 {name=l50 lab=nbias}
-C {lab_pin.sym} 1020 130 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1020 100 0 1 {name=l52 lab=vss}
-T {3.5x, long L keeps gm low} 940 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1250 100 0 0 {name=M10 l=8u w=28u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 70 0 1 {name=l53 lab=fold2}
-C {lab_pin.sym} 1230 100 0 0 {name=l54 lab=nbias}
-C {lab_pin.sym} 1270 130 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 1270 100 0 1 {name=l56 lab=vss}
-T {matched to M9} 1190 160 0 0 0.2 0.2 {}
-T {output} 1440 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -400 0 0 {name=M15 l=0.5u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 -430 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1480 -400 0 0 {name=l58 lab=gate}
-C {lab_pin.sym} 1520 -370 0 1 {name=l59 lab=out}
-C {lab_pin.sym} 1520 -400 0 1 {name=l60 lab=vss}
-T {wide follower, gm+gmb near 6.7 mS} 1440 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 100 0 0 {name=M16 l=8u w=216u ng=54 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 70 0 1 {name=l61 lab=out}
-C {lab_pin.sym} 1480 100 0 0 {name=l62 lab=nbias}
-C {lab_pin.sym} 1520 130 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1520 100 0 1 {name=l64 lab=vss}
-T {follower sink, 27x ibias} 1440 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1750 -400 0 0 {name=C1 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1830 -400 0 0 {name=C11 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1910 -400 0 0 {name=C12 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1990 -400 0 0 {name=C13 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
-N 1750 -430 1990 -430 {lab=gate}
-N 1750 -370 1990 -370 {lab=vss}
-C {lab_pin.sym} 1750 -430 0 0 {name=l65 lab=gate}
-C {lab_pin.sym} 1750 -370 0 0 {name=l66 lab=vss}
-T {20 pF dominant pole, four units within MIM.g} 1700 -340 0 0 0.2 0.2 {}
-T {wire load} -40 250 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 320 0 1 {name=l67 lab=tail}
-C {lab_pin.sym} 0 380 0 1 {name=l68 lab=vss}
-T {tail} -20 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 150 350 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 150 320 0 1 {name=l69 lab=fold1}
-C {lab_pin.sym} 150 380 0 1 {name=l70 lab=vss}
-T {fold1} 130 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 350 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 320 0 1 {name=l71 lab=fold2}
-C {lab_pin.sym} 300 380 0 1 {name=l72 lab=vss}
-T {fold2} 280 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 350 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 450 320 0 1 {name=l73 lab=mirror}
-C {lab_pin.sym} 450 380 0 1 {name=l74 lab=vss}
-T {mirror} 430 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 320 0 1 {name=l75 lab=gate}
-C {lab_pin.sym} 600 380 0 1 {name=l76 lab=vss}
-T {gate, to C1} 580 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 350 0 0 {name=C7 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 750 320 0 1 {name=l77 lab=nbias}
-C {lab_pin.sym} 750 380 0 1 {name=l78 lab=vss}
-T {nbias, long run} 730 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 350 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 320 0 1 {name=l79 lab=ncasc}
-C {lab_pin.sym} 900 380 0 1 {name=l80 lab=vss}
-T {ncasc} 880 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1050 350 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1050 320 0 1 {name=l81 lab=out}
-C {lab_pin.sym} 1050 380 0 1 {name=l82 lab=vss}
-T {out, back to M8} 1030 400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 350 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 1200 320 0 1 {name=l83 lab=ibias}
-C {lab_pin.sym} 1200 380 0 1 {name=l84 lab=vss}
-T {ibias} 1180 400 0 0 0.2 0.2 {}
+T {Unity-gain buffer, PMOS folded cascode into an NMOS source follower} -700 -680 0 0 0.3 0.3 {}
+T {bias} -600 -620 0 0 0.3 0.3 {}
+T {mirror reference, 2 unit fingers} -700 -290 0 0 0.2 0.2 {}
+T {feeds the nbias diode, 1x} -560 -590 0 0 0.2 0.2 {}
+T {sink reference, same fingers as M9} -700 120 0 0 0.2 0.2 {}
+T {feeds the cascode bias, 0.5x} -330 -570 0 0 0.2 0.2 {}
+T {weak diode, keeps sinks saturated} -400 150 0 0 0.2 0.2 {}
+T {tail, 4x ibias} 150 -500 0 0 0.2 0.2 {}
+T {input pair} 0 -320 0 0 0.3 0.3 {}
+T {150 um2, offset sigma near 0.8 mV} -120 -200 0 0 0.2 0.2 {}
+T {matched to M7, own well} 240 -200 0 0 0.2 0.2 {}
+T {folded cascode} 640 -620 0 0 0.3 0.3 {}
+T {long L, low gm for offset} 470 -500 0 0 0.2 0.2 {}
+T {its ro sets most of the gain} 940 -500 0 0 0.2 0.2 {}
+T {cascode, 15 uA at REF} 470 -270 0 0 0.2 0.2 {}
+T {matched to M11} 940 -270 0 0 0.2 0.2 {}
+T {3.5x, long L keeps gm low} 480 -20 0 0 0.2 0.2 {}
+T {matched to M9} 940 -70 0 0 0.2 0.2 {}
+T {nbias, long run} 110 10 0 0 0.2 0.2 {}
+T {20 pF dominant pole, four units within MIM.g} 960 -430 0 0 0.2 0.2 {}
+T {gate, to C1} 1100 -220 0 0 0.2 0.2 {}
+T {output} 1300 -620 0 0 0.3 0.3 {}
+T {wide follower, gm+gmb near 6.7 mS} 1340 -460 0 0 0.2 0.2 {}
+T {follower sink, 27x ibias} 1340 -70 0 0 0.2 0.2 {}
+T {out, back to M8} 1450 -190 0 0 0.2 0.2 {}
+N -700 -540 -600 -540 {}
+N -700 -380 -640 -380 {}
+N -700 60 -420 60 {}
+N -640 -380 -580 -380 {}
+N -600 -540 -580 -540 {}
+N -600 -440 -600 -540 {}
+N -580 -540 -420 -540 {}
+N -580 -470 -580 -540 {}
+N -580 -440 -600 -440 {}
+N -580 -410 -580 -380 {}
+N -580 -380 -540 -380 {}
+N -540 -440 -540 -380 {}
+N -540 -380 -460 -380 {}
+N -460 -440 -460 -380 {}
+N -460 -380 -320 -380 {}
+N -460 -160 -420 -160 {}
+N -460 -100 -460 -160 {}
+N -460 -100 -460 -40 {}
+N -460 -40 100 -40 {}
+N -420 -540 -400 -540 {}
+N -420 -470 -420 -540 {}
+N -420 -440 -400 -440 {}
+N -420 -410 -420 -250 {}
+N -420 -250 -420 -160 {}
+N -420 -160 -420 -130 {}
+N -420 -100 -400 -100 {}
+N -420 -70 -420 60 {}
+N -420 60 -400 60 {}
+N -400 -540 -280 -540 {}
+N -400 -440 -400 -540 {}
+N -400 -100 -400 60 {}
+N -400 60 -280 60 {}
+N -320 -440 -320 -380 {}
+N -320 -380 80 -380 {}
+N -320 -160 -280 -160 {}
+N -320 -100 -320 -160 {}
+N -280 -540 -260 -540 {}
+N -280 -470 -280 -540 {}
+N -280 -440 -260 -440 {}
+N -280 -410 -280 -300 {}
+N -280 -300 -280 -230 {}
+N -280 -230 -280 -160 {}
+N -280 -230 -200 -230 {}
+N -280 -160 -280 -130 {}
+N -280 -100 -260 -100 {}
+N -280 -70 -280 60 {}
+N -280 60 -260 60 {}
+N -260 -540 120 -540 {}
+N -260 -440 -260 -540 {}
+N -260 -100 -260 60 {}
+N -260 60 100 60 {}
+N -100 -240 -20 -240 {}
+N 20 -300 40 -300 {}
+N 20 -270 20 -300 {}
+N 20 -240 40 -240 {}
+N 20 -210 20 -140 {}
+N 20 -140 480 -140 {}
+N 40 -300 120 -300 {}
+N 40 -240 40 -300 {}
+N 80 -440 80 -380 {}
+N 100 -40 660 -40 {}
+N 100 20 100 60 {}
+N 100 60 600 60 {}
+N 120 -540 140 -540 {}
+N 120 -470 120 -540 {}
+N 120 -440 140 -440 {}
+N 120 -410 120 -330 {}
+N 120 -330 120 -300 {}
+N 120 -300 200 -300 {}
+N 140 -540 600 -540 {}
+N 140 -440 140 -540 {}
+N 200 -300 220 -300 {}
+N 200 -240 200 -300 {}
+N 220 -300 340 -300 {}
+N 220 -270 220 -300 {}
+N 220 -240 200 -240 {}
+N 220 -210 220 -160 {}
+N 220 -160 300 -160 {}
+N 300 -160 780 -160 {}
+N 480 -140 540 -140 {}
+N 540 -140 620 -140 {}
+N 600 -540 620 -540 {}
+N 600 -440 600 -540 {}
+N 600 -100 600 60 {}
+N 600 60 620 60 {}
+N 620 -540 900 -540 {}
+N 620 -470 620 -540 {}
+N 620 -440 600 -440 {}
+N 620 -410 620 -390 {}
+N 620 -390 620 -370 {}
+N 620 -390 700 -390 {}
+N 620 -370 620 -330 {}
+N 620 -270 620 -140 {}
+N 620 -140 620 -130 {}
+N 620 -100 600 -100 {}
+N 620 -70 620 60 {}
+N 620 60 900 60 {}
+N 660 -440 760 -440 {}
+N 660 -300 760 -300 {}
+N 660 -100 660 -40 {}
+N 660 -40 860 -40 {}
+N 700 -390 760 -390 {}
+N 760 -440 860 -440 {}
+N 760 -390 760 -440 {}
+N 760 -300 760 -260 {}
+N 760 -300 860 -300 {}
+N 780 -160 900 -160 {}
+N 860 -100 860 -40 {}
+N 860 -40 1280 -40 {}
+N 900 -540 920 -540 {}
+N 900 -470 900 -540 {}
+N 900 -440 920 -440 {}
+N 900 -410 900 -380 {}
+N 900 -380 900 -330 {}
+N 900 -380 930 -380 {}
+N 900 -270 900 -160 {}
+N 900 -160 900 -130 {}
+N 900 -100 920 -100 {}
+N 900 -70 900 60 {}
+N 900 60 920 60 {}
+N 920 -540 1320 -540 {}
+N 920 -440 920 -540 {}
+N 920 -100 920 60 {}
+N 920 60 1320 60 {}
+N 930 -380 980 -380 {}
+N 980 -380 980 -350 {}
+N 980 -380 1040 -380 {}
+N 980 -290 1040 -290 {}
+N 1040 -380 1040 -350 {}
+N 1040 -380 1100 -380 {}
+N 1040 -290 1100 -290 {}
+N 1100 -380 1100 -350 {}
+N 1100 -380 1160 -380 {}
+N 1100 -290 1160 -290 {}
+N 1160 -380 1160 -350 {}
+N 1160 -380 1230 -380 {}
+N 1160 -290 1160 -250 {}
+N 1230 -380 1280 -380 {}
+N 1280 -100 1280 -40 {}
+N 1320 -540 1500 -540 {}
+N 1320 -410 1320 -540 {}
+N 1320 -350 1320 -240 {}
+N 1320 -240 1320 -130 {}
+N 1320 -240 1440 -240 {}
+N 1320 -100 1340 -100 {}
+N 1320 -70 1320 60 {}
+N 1320 60 1340 60 {}
+N 1340 -100 1340 60 {}
+N 1340 60 1440 60 {}
+N 1440 -240 1500 -240 {}
+N 1440 -180 1440 60 {}
+N 1440 60 1500 60 {}
+C {iopin.sym} -700 -540 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -700 60 2 0 {name=p2 lab=vss}
+C {ipin.sym} -100 -240 0 0 {name=p3 lab=in}
+C {opin.sym} 1500 -240 0 0 {name=p4 lab=out}
+C {iopin.sym} -700 -380 2 0 {name=p5 lab=ibias}
+C {sg13g2_pr/sg13_hv_pmos.sym} -560 -440 0 1 {name=M1 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -440 0 0 {name=M2 l=2u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -440 -440 0 0 {name=M3 l=2u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -440 0 0 {name=M4 l=2u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -440 -100 0 0 {name=M5 l=8u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -100 0 0 {name=M6 l=12u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=M7 l=1.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -240 0 1 {name=M8 l=1.5u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -440 0 1 {name=M13 l=4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -440 0 0 {name=M14 l=4u w=30u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -300 0 1 {name=M11 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -300 0 0 {name=M12 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 -100 0 1 {name=M9 l=8u w=28u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 -100 0 0 {name=M10 l=8u w=28u ng=7 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -380 0 0 {name=M15 l=0.5u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -100 0 0 {name=M16 l=8u w=216u ng=54 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 980 -320 0 0 {name=C1 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 -320 0 0 {name=C11 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1100 -320 0 0 {name=C12 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1160 -320 0 0 {name=C13 model=cap_cmim w=57.47e-6 l=57.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 340 -270 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 480 -110 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 780 -130 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 700 -360 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1230 -350 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 100 -10 0 0 {name=C7 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 -200 0 0 {name=C8 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1440 -210 0 0 {name=C9 model=cparasitic C=50f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -640 -350 0 0 {name=C10 model=cparasitic C=30f spiceprefix=X}
+C {lab_wire.sym} -420 -250 0 0 {name=l1 sig_type=std_logic lab=nbias}
+C {lab_wire.sym} -280 -300 0 1 {name=l2 sig_type=std_logic lab=ncasc}
+C {lab_pin.sym} -200 -170 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -640 -320 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 120 -330 0 1 {name=l5 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 340 -240 0 1 {name=l6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 -240 0 1 {name=l7 sig_type=std_logic lab=out}
+C {lab_wire.sym} 540 -140 0 0 {name=l8 sig_type=std_logic lab=fold1}
+C {lab_wire.sym} 300 -160 0 0 {name=l9 sig_type=std_logic lab=fold2}
+C {lab_pin.sym} 480 -80 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -100 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 620 -370 0 0 {name=l12 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 760 -260 0 1 {name=l13 sig_type=std_logic lab=ncasc}
+C {lab_pin.sym} 620 -300 0 0 {name=l14 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -300 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 -330 0 1 {name=l16 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 930 -380 0 0 {name=l17 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1160 -250 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1230 -320 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 -380 0 1 {name=l20 sig_type=std_logic lab=vss}

@@ -4,142 +4,216 @@ K {}
 V {}
 S {}
 E {}
-T {Two-stage Miller op-amp, PMOS input, switched extra Miller capacitance} -800 -720 0 0 0.3 0.3 {}
-C {iopin.sym} -800 -640 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -800 -610 0 0 {name=p2 lab=vss}
-C {ipin.sym} -800 -580 0 0 {name=p3 lab=inp}
-C {ipin.sym} -800 -550 0 0 {name=p4 lab=inn}
-C {opin.sym} -800 -520 0 0 {name=p5 lab=out}
-C {iopin.sym} -800 -490 0 0 {name=p6 lab=ibias}
-C {ipin.sym} -800 -460 0 0 {name=p7 lab=cz}
-T {PMOS mirrors, 10 uA per unit} -460 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -440 0 0 {name=M0 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -380 -470 0 1 {name=l1 lab=vdd}
-C {lab_pin.sym} -420 -440 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} -380 -410 0 1 {name=l3 lab=ibias}
-C {lab_pin.sym} -380 -440 0 1 {name=l4 lab=vdd}
-T {mirror reference, one unit} -460 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -100 -440 0 0 {name=M5 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -470 0 1 {name=l5 lab=vdd}
-C {lab_pin.sym} -120 -440 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} -80 -410 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} -80 -440 0 1 {name=l8 lab=vdd}
-T {tail 40 uA, four units} -160 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -440 0 0 {name=M7 l=1u w=320u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -470 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 680 -440 0 0 {name=l10 lab=ibias}
-C {lab_pin.sym} 720 -410 0 1 {name=l11 lab=out}
-C {lab_pin.sym} 720 -440 0 1 {name=l12 lab=vdd}
-T {output source 400 uA, 40 units} 640 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -440 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -470 0 1 {name=l13 lab=vdd}
-C {lab_pin.sym} 980 -440 0 0 {name=l14 lab=ibias}
-C {lab_pin.sym} 1020 -410 0 1 {name=l15 lab=vpk}
-C {lab_pin.sym} 1020 -440 0 1 {name=l16 lab=vdd}
-T {park replica feed, one unit} 940 -380 0 0 0.2 0.2 {}
-T {input pair, bulk on tail} -260 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -200 -180 0 0 {name=M1 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -180 -210 0 1 {name=l17 lab=tail}
-C {lab_pin.sym} -220 -180 0 0 {name=l18 lab=inn}
-C {lab_pin.sym} -180 -150 0 1 {name=l19 lab=mir}
-C {lab_pin.sym} -180 -180 0 1 {name=l20 lab=tail}
-T {gm1 near 0.3 mS, low offset} -260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -180 0 0 {name=M2 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -210 0 1 {name=l21 lab=tail}
-C {lab_pin.sym} 80 -180 0 0 {name=l22 lab=inp}
-C {lab_pin.sym} 120 -150 0 1 {name=l23 lab=out1}
-C {lab_pin.sym} 120 -180 0 1 {name=l24 lab=tail}
-T {matches M1} 40 -120 0 0 0.2 0.2 {}
-T {NMOS mirror load and second stage} -260 20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} -200 120 0 0 {name=M3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -180 90 0 1 {name=l25 lab=mir}
-C {lab_pin.sym} -220 120 0 0 {name=l26 lab=mir}
-C {lab_pin.sym} -180 150 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} -180 120 0 1 {name=l28 lab=vss}
-T {long for gain, Vgs matches M6} -260 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 120 0 0 {name=M4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 90 0 1 {name=l29 lab=out1}
-C {lab_pin.sym} 80 120 0 0 {name=l30 lab=mir}
-C {lab_pin.sym} 120 150 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 120 120 0 1 {name=l32 lab=vss}
-T {matches M3} 40 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 120 0 0 {name=M6 l=0.6u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 90 0 1 {name=l33 lab=out}
-C {lab_pin.sym} 680 120 0 0 {name=l34 lab=out1}
-C {lab_pin.sym} 720 150 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 720 120 0 1 {name=l36 lab=vss}
-T {gm2 near 7 mS for the 170 pF} 640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 120 0 0 {name=M10 l=0.6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 90 0 1 {name=l37 lab=vpk}
-C {lab_pin.sym} 980 120 0 0 {name=l38 lab=vpk}
-C {lab_pin.sym} 1020 150 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1020 120 0 1 {name=l40 lab=vss}
-T {replica of out1, trimmed width} 940 180 0 0 0.2 0.2 {}
-T {Miller network} 300 -280 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 360 -180 0 0 {name=R1 w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 360 -210 0 1 {name=l41 lab=out1}
-C {lab_pin.sym} 360 -150 0 1 {name=l42 lab=nz}
-T {nulling resistor, 455 ohm} 300 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 120 0 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 360 90 0 1 {name=l43 lab=nz}
-C {lab_pin.sym} 360 150 0 1 {name=l44 lab=out}
-T {2.4 pF, 19 MHz GBW} 300 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -440 0 0 {name=R2 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -470 0 1 {name=l45 lab=nz}
-C {lab_pin.sym} 1300 -410 0 1 {name=l46 lab=ny}
-T {4.2 kohm, left-half-plane zero for auto-zero} 1240 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -180 0 0 {name=M8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -210 0 1 {name=l47 lab=ny}
-C {lab_pin.sym} 1280 -180 0 0 {name=l48 lab=cz}
-C {lab_pin.sym} 1320 -150 0 1 {name=l49 lab=nx}
-C {lab_pin.sym} 1320 -180 0 1 {name=l50 lab=vss}
-T {small next to R2} 1240 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 -180 0 0 {name=C2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 -210 0 1 {name=l51 lab=nx}
-C {lab_pin.sym} 1600 -150 0 1 {name=l52 lab=out}
-T {7.35 pF, DSE settling sets it} 1540 -120 0 0 0.2 0.2 {}
+T {Two-stage Miller op-amp, PMOS input, switched extra Miller capacitance} -300 -780 0 0 0.3 0.3 {}
+T {PMOS mirrors, 10 uA per unit} -200 -700 0 0 0.3 0.3 {}
+T {mirror reference, one unit} -280 -430 0 0 0.2 0.2 {}
+T {tail 40 uA, four units} 150 -510 0 0 0.2 0.2 {}
+T {input pair, bulk on tail} 150 -430 0 0 0.3 0.3 {}
+T {gm1 near 0.3 mS, low offset} -120 -220 0 0 0.2 0.2 {}
+T {matches M1} 250 -300 0 0 0.2 0.2 {}
+T {NMOS mirror load and second stage} -100 100 0 0 0.3 0.3 {}
+T {long for gain, Vgs matches M6} -140 -40 0 0 0.2 0.2 {}
+T {matches M3} 250 -60 0 0 0.2 0.2 {}
+T {Miller network} 460 -460 0 0 0.3 0.3 {}
+T {nulling resistor, 455 ohm} 360 -140 0 0 0.2 0.2 {}
+T {2.4 pF, 19 MHz GBW} 560 -240 0 0 0.2 0.2 {}
+T {4.2 kohm, left-half-plane zero for auto-zero} 400 -420 0 0 0.2 0.2 {}
+T {small next to R2} 720 -300 0 0 0.2 0.2 {}
+T {7.35 pF, DSE settling sets it} 850 -320 0 0 0.2 0.2 {}
+T {park switch} 850 -440 0 0 0.2 0.2 {}
 T {While cz is low, nx is parked on vpk, a replica of out1, so C2 charges to
-its new voltage as out moves and cz can rise again with little kick.} 1240 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 120 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 90 0 1 {name=l53 lab=nx}
-C {lab_pin.sym} 1280 120 0 0 {name=l54 lab=czb}
-C {lab_pin.sym} 1320 150 0 1 {name=l55 lab=vpk}
-C {lab_pin.sym} 1320 120 0 1 {name=l56 lab=vss}
-T {park switch} 1240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 40 0 0 {name=M12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 10 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1580 40 0 0 {name=l58 lab=cz}
-C {lab_pin.sym} 1620 70 0 1 {name=l59 lab=czb}
-C {lab_pin.sym} 1620 40 0 1 {name=l60 lab=vdd}
-T {cz inverter} 1660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 180 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 150 0 1 {name=l61 lab=czb}
-C {lab_pin.sym} 1580 180 0 0 {name=l62 lab=cz}
-C {lab_pin.sym} 1620 210 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1620 180 0 1 {name=l64 lab=vss}
-T {minimum size} 1660 180 0 0 0.2 0.2 {}
-T {wire loads} -260 300 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -200 370 0 1 {name=l65 lab=tail}
-C {lab_pin.sym} -200 430 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -50 400 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -50 370 0 1 {name=l67 lab=mir}
-C {lab_pin.sym} -50 430 0 1 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 400 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 370 0 1 {name=l69 lab=out1}
-C {lab_pin.sym} 100 430 0 1 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 250 400 0 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 250 370 0 1 {name=l71 lab=nz}
-C {lab_pin.sym} 250 430 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 400 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 370 0 1 {name=l73 lab=ny}
-C {lab_pin.sym} 400 430 0 1 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 550 400 0 0 {name=C8 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 550 370 0 1 {name=l75 lab=nx}
-C {lab_pin.sym} 550 430 0 1 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 400 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 370 0 1 {name=l77 lab=vpk}
-C {lab_pin.sym} 700 430 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 850 400 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 850 370 0 1 {name=l79 lab=czb}
-C {lab_pin.sym} 850 430 0 1 {name=l80 lab=vss}
+its new voltage as out moves and cz can rise again with little kick.} 470 -600 0 0 0.2 0.2 {}
+T {output source 400 uA, 40 units} 1150 -510 0 0 0.2 0.2 {}
+T {gm2 near 7 mS for the 170 pF} 1150 -60 0 0 0.2 0.2 {}
+T {park replica feed, one unit} 1450 -510 0 0 0.2 0.2 {}
+T {replica of out1, trimmed width} 1450 -60 0 0 0.2 0.2 {}
+T {cz inverter} 1650 -260 0 0 0.2 0.2 {}
+T {minimum size} 1650 -80 0 0 0.2 0.2 {}
+N -300 -620 -200 -620 {}
+N -300 -480 -180 -480 {}
+N -300 -260 -20 -260 {}
+N -300 60 0 60 {}
+N -200 -620 -180 -620 {}
+N -200 -540 -200 -620 {}
+N -180 -620 120 -620 {}
+N -180 -570 -180 -620 {}
+N -180 -540 -200 -540 {}
+N -180 -510 -180 -480 {}
+N -180 -480 -140 -480 {}
+N -140 -540 -140 -480 {}
+N -140 -480 80 -480 {}
+N 0 -100 0 60 {}
+N 0 60 20 60 {}
+N 20 -320 -60 -320 {}
+N 20 -320 40 -320 {}
+N 20 -290 20 -320 {}
+N 20 -260 40 -260 {}
+N 20 -230 20 -200 {}
+N 20 -200 20 -180 {}
+N 20 -180 -60 -180 {}
+N 20 -180 20 -160 {}
+N 20 -160 20 -130 {}
+N 20 -160 120 -160 {}
+N 20 -100 0 -100 {}
+N 20 -70 20 60 {}
+N 20 60 220 60 {}
+N 40 -320 120 -320 {}
+N 40 -260 40 -320 {}
+N 60 -100 120 -100 {}
+N 80 -540 80 -480 {}
+N 80 -480 1080 -480 {}
+N 120 -620 140 -620 {}
+N 120 -570 120 -620 {}
+N 120 -540 140 -540 {}
+N 120 -510 120 -340 {}
+N 120 -340 120 -320 {}
+N 120 -320 200 -320 {}
+N 120 -160 120 -100 {}
+N 120 -100 180 -100 {}
+N 140 -620 1120 -620 {}
+N 140 -540 140 -620 {}
+N 200 -320 220 -320 {}
+N 200 -260 200 -320 {}
+N 220 -290 220 -320 {}
+N 220 -260 200 -260 {}
+N 220 -230 220 -200 {}
+N 220 -200 220 -130 {}
+N 220 -200 280 -200 {}
+N 220 -100 240 -100 {}
+N 220 -70 220 60 {}
+N 220 60 240 60 {}
+N 240 -100 240 60 {}
+N 240 60 340 60 {}
+N 280 -200 340 -200 {}
+N 340 -260 260 -260 {}
+N 340 -200 460 -200 {}
+N 340 -140 340 60 {}
+N 340 60 1120 60 {}
+N 460 -260 490 -260 {}
+N 460 -200 1060 -200 {}
+N 490 -260 520 -260 {}
+N 520 -340 550 -340 {}
+N 520 -260 520 -340 {}
+N 520 -260 550 -260 {}
+N 550 -260 570 -260 {}
+N 610 -340 640 -340 {}
+N 630 -260 1120 -260 {}
+N 640 -340 670 -340 {}
+N 700 -300 700 -280 {}
+N 730 -340 760 -340 {}
+N 760 -340 800 -340 {}
+N 800 -370 800 -340 {}
+N 800 -340 830 -340 {}
+N 830 -340 850 -340 {}
+N 840 -400 880 -400 {}
+N 910 -340 1120 -340 {}
+N 1060 -200 1060 -100 {}
+N 1060 -100 1080 -100 {}
+N 1080 -540 1080 -480 {}
+N 1080 -480 1380 -480 {}
+N 1120 -620 1140 -620 {}
+N 1120 -570 1120 -620 {}
+N 1120 -540 1140 -540 {}
+N 1120 -510 1120 -420 {}
+N 1120 -420 1120 -340 {}
+N 1120 -420 1260 -420 {}
+N 1120 -340 1120 -260 {}
+N 1120 -260 1120 -130 {}
+N 1120 -100 1140 -100 {}
+N 1120 -70 1120 60 {}
+N 1120 60 1140 60 {}
+N 1140 -620 1420 -620 {}
+N 1140 -540 1140 -620 {}
+N 1140 -100 1140 60 {}
+N 1140 60 1420 60 {}
+N 1360 -160 1360 -100 {}
+N 1360 -100 1380 -100 {}
+N 1380 -540 1380 -480 {}
+N 1420 -620 1440 -620 {}
+N 1420 -570 1420 -620 {}
+N 1420 -540 1440 -540 {}
+N 1420 -510 1420 -360 {}
+N 1420 -360 1420 -300 {}
+N 1420 -360 1500 -360 {}
+N 1420 -300 1420 -160 {}
+N 1420 -160 1360 -160 {}
+N 1420 -160 1420 -130 {}
+N 1420 -100 1440 -100 {}
+N 1420 -70 1420 60 {}
+N 1420 60 1440 60 {}
+N 1440 -620 1620 -620 {}
+N 1440 -540 1440 -620 {}
+N 1440 -100 1440 60 {}
+N 1440 60 1500 60 {}
+N 1500 -300 1500 60 {}
+N 1500 60 1620 60 {}
+N 1540 -170 1580 -170 {}
+N 1580 -220 1580 -170 {}
+N 1580 -170 1580 -120 {}
+N 1620 -620 1640 -620 {}
+N 1620 -250 1620 -620 {}
+N 1620 -220 1640 -220 {}
+N 1620 -190 1620 -170 {}
+N 1620 -170 1620 -150 {}
+N 1620 -170 1680 -170 {}
+N 1620 -120 1640 -120 {}
+N 1620 -90 1620 60 {}
+N 1620 60 1640 60 {}
+N 1640 -620 1720 -620 {}
+N 1640 -220 1640 -620 {}
+N 1640 -120 1640 60 {}
+N 1640 60 1680 60 {}
+N 1680 -170 1720 -170 {}
+N 1680 -110 1680 60 {}
+N 1680 60 1720 60 {}
+C {iopin.sym} -300 -620 2 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 60 2 0 {name=p2 lab=vss}
+C {ipin.sym} 340 -260 2 0 {name=p3 lab=inp}
+C {ipin.sym} -300 -260 0 0 {name=p4 lab=inn}
+C {opin.sym} 1260 -420 0 0 {name=p5 lab=out}
+C {iopin.sym} -300 -480 2 0 {name=p6 lab=ibias}
+C {ipin.sym} 1540 -170 0 0 {name=p7 lab=cz}
+C {sg13g2_pr/sg13_hv_pmos.sym} -160 -540 0 1 {name=M0 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -540 0 0 {name=M5 l=1u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -540 0 0 {name=M7 l=1u w=320u ng=80 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -540 0 0 {name=M9 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -260 0 0 {name=M1 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -260 0 1 {name=M2 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 -100 0 1 {name=M3 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M4 l=2u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -100 0 0 {name=M6 l=0.6u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -100 0 0 {name=M10 l=0.6u w=24u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 460 -230 2 0 {name=R1 w=1e-6 l=1.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 600 -260 3 0 {name=C1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 580 -340 3 0 {name=R2 w=1e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -320 3 0 {name=M8 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 880 -340 3 0 {name=C2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -400 2 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -220 0 0 {name=M12 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -120 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -60 -350 2 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -60 -150 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 340 -170 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 490 -290 2 0 {name=C6 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 640 -370 2 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 760 -370 2 0 {name=C8 model=cparasitic C=30f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1500 -330 0 0 {name=C9 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1680 -140 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
+C {lab_wire.sym} 120 -340 0 1 {name=l1 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 20 -200 0 0 {name=l2 sig_type=std_logic lab=mir}
+C {lab_pin.sym} -60 -380 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -60 -120 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 280 -200 0 0 {name=l5 sig_type=std_logic lab=out1}
+C {lab_wire.sym} 550 -260 0 0 {name=l6 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 490 -320 0 1 {name=l7 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 640 -340 0 0 {name=l8 sig_type=std_logic lab=ny}
+C {lab_pin.sym} 700 -340 0 1 {name=l9 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 -280 0 1 {name=l10 sig_type=std_logic lab=cz}
+C {lab_pin.sym} 640 -400 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 830 -340 0 0 {name=l12 sig_type=std_logic lab=nx}
+C {lab_pin.sym} 760 -400 0 1 {name=l13 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 -430 0 1 {name=l14 sig_type=std_logic lab=vpk}
+C {lab_pin.sym} 800 -400 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 880 -400 0 1 {name=l16 sig_type=std_logic lab=czb}
+C {lab_wire.sym} 1420 -300 0 1 {name=l17 sig_type=std_logic lab=vpk}
+C {lab_pin.sym} 1720 -170 0 1 {name=l18 sig_type=std_logic lab=czb}
