@@ -12,7 +12,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlists layout layout-png test signoff check convert powerup crossings clean \
-	model-budget model-records logic flow
+	model-budget model-records logic flow datasheet
 
 all: netlists
 
@@ -135,3 +135,10 @@ logic:
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	$(PYTHON) flow/run.py
+
+# The datasheet's generated tables, the README's results and the datasheet's curves, from the
+# whole run left in build/ by make check. RUN names that run; the curves need matplotlib.
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet RUN='...': name the run that made the figures"; exit 1; }
+	$(PYTHON) -m alkis.datasheet "$(RUN)" build
+	$(PYTHON) -m alkis.plots build/signoff/alkis doc/plots

@@ -187,3 +187,8 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
      - a planted fault can't be caught
      - The planted fault ``halved_cf`` halves the DSE's feedback capacitor in ``spice/dse.spice``, which stays schematic and is simulated by the model's DSE block run.
      - Fault ``halved_cf``, caught by the project's row ``model_sensitivity`` (the model's own sensitivity from block runs).
+   * - W4
+     - Redrawing the leaf schematics with wires changes the lines that ``no_startup.patch`` matches, so the patch no longer applies.
+     - a planted fault can't be caught
+     - The sheets were redrawn first, each netlisting to the same devices on the same nets as before (compared device by device and terminal by terminal), and the patch was written again against the wired bias sheet.
+     - Every planted fault caught in CI: ``no_startup``, ``bank_b_sample_open``, ``halved_cf``, ``bank_b_sample_frame`` and ``det_via_missing``.

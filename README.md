@@ -78,7 +78,8 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 | `make check` | builds everything, runs the project's own tests, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make crossings` | runs convert and each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (about 25 minutes, outside CI) |
 | `make powerup` | the power-up case at typical (vdd before vddl and a late reset), also a row of `make check` |
-| `make model-budget`, `make model-records` | the error budget and the model's temperature, linearity and noise records (`doc/model.md`) |
+| `make model-budget`, `make model-records` | the error budget and the model's temperature, linearity and noise records from block runs at typical and seven temperatures (`doc/model.md`, outside CI, about 12 minutes, the plots need matplotlib) |
+| `make datasheet RUN=...` | writes the generated tables of `doc/datasheet.md` and of this README, and the datasheet's curves, from the whole run that `make check` left in `build/` (the curves need matplotlib) |
 | `make layout-png` | writes the layout picture `doc/alkis_core_layout.png` |
 | `make logic` | runs the sequencer's self-checking bench around the model and its reset test in Icarus, each on the RTL and on the gate-level netlist (about 15 s) |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow in `build/flow` and times it at the slow and fast corners (about a minute) |
