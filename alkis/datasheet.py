@@ -148,6 +148,20 @@ def budget_section(parameters, low_supply=None, high_supply=None):
     return "\n".join(lines), sizing
 
 
+def comparison(values):
+    """Sensitivity error of the transistors and of the model, and their agreement, at each corner."""
+    def at(row, corner):
+        found = [value for where, value, _ in values.get(row, []) if where == corner]
+        return f"{found[0]:+.3f}" if found else "not run"
+
+    lines = ["| corner | transistors, transfer (%) | model from block runs (%) | model against transistors, two-point (%) |",
+             "|---|---|---|---|"]
+    for corner in CORNERS:
+        lines.append(f"| {corner} | {at('sensitivity', corner)} | {at('model_sensitivity', corner)} | "
+                     f"{at('model_agreement', corner)} |")
+    return "\n".join(lines)
+
+
 def area_section(core_area_um2, synth_log):
     netlists = [ROOT / "build/xschem" / f"{cell}.spice" for cell in
                 ("ota_miller", "ota_buffer", "bias", "level_shifter", "level_shifter_critical", "cf_pair", "alkis_core")]
@@ -211,6 +225,7 @@ def main(argv=None):
         parameters = {corner: runs / corner / "params.txt" for corner in CORNERS}
         terms, sizing = budget_section(parameters["tt"], parameters["ss_cold"], parameters["ff_hot"])
         fill(ROOT / "doc/datasheet.md", "budget", f"Block runs of the `model` bench at tt in {label}.\n\n{terms}\n\n"
+             f"The whole expression against the transistors, in the same run:\n\n{comparison(values)}\n\n"
              f"Sizing from the same parameters, with the ss_cold (3.0 V) and ff_hot (3.6 V) block runs for the "
              f"injection allowance:\n\n```\n{sizing.rstrip()}\n```")
 

@@ -52,10 +52,16 @@ Switch events at a phase edge come in three groups, timed from the edge at the s
 
 ## Electrical characteristics
 
+Each row is held at the three corners of the specification (tt at 3.3 V and 27 C, ss_cold at 3.0 V and -40 C with the passives on their slow side, ff_hot at 3.6 V and 105 C with the passives on their fast side) unless the where column names fewer. The figure is the worst over the corners, or the range where a row holds a window. A row on the extracted core simulates signoff's extraction of the drawn core (capacitance only, each transistor's fingers merged back into one device), with every other block as its schematic with estimated wire loads. Baseline figures are mean minus and plus 3 sigma of 16 fixed-seed mismatch samples, untrimmed. The noise row is an estimate from `.noise`, because ngspice has no periodic noise analysis.
+
 <!-- results begin -->
 <!-- results end -->
 
+The sequencer rows come from its own benches: the logic bench runs the RTL and the gate-level netlist behind the real-number model with ideal parameters, the reset test starts eleven copies from unknown registers, and the flow routes the sequencer with the kit's stock OpenROAD flow and times it with a 5 % derate at the slow and fast corners, one corner at a time.
+
 ## Error budget
+
+The budget evaluates the output expression of section III of the Peng and Chan paper for ALKIS as built, term by term, with every other parameter ideal (`model/budget.py`, `doc/model.md`). Its parameters come from block simulations at the corner, so each term below stands beside the simulated figure that sets it. The model (`model/alkis_model.sv`) carries the same terms frame by frame, and its sensitivity is compared with the transistors' at every corner in the row `model_agreement`.
 
 <!-- budget begin -->
 <!-- budget end -->
@@ -67,5 +73,22 @@ Switch events at a phase edge come in three groups, timed from the edge at the s
 
 ## Curves
 
-<!-- curves begin -->
-<!-- curves end -->
+Transfer of the extracted core at the three corners, and its deviation from the fitted line, from the `transfer` bench of the same run (`make datasheet`):
+
+![transfer](plots/transfer.png)
+
+Baseline at Cx = 0 over 16 mismatch samples at each corner, both DSE banks, from the `baseline` bench of the same run (`make datasheet`):
+
+![baseline](plots/baseline.png)
+
+Output against temperature from -40 to 105 C in 1 C steps at Cx = 0 and 1 pF, from the model with parameters from block runs at typical and seven temperatures (`make model-records`). The baseline moves by 0.16 fF over the range, and the output at 1 pF by -0.56 uV/C from 25 to 100 C, where the Peng and Chan paper gives 0.045 mV/C (section IV, Table V).
+
+![temperature](../model/records/tt/temperature/temperature.png)
+
+The model's deviation from a line over 0 to 2 pF in 10 fF steps (`make model-records`), 0.00017 % of full scale at its largest:
+
+![linearity](../model/records/tt/linearity/linearity.png)
+
+Layout of the drawn core, 670.7 um x 260.7 um, CD1 on the left, cf_pair on the axis and CD2 mirrored on the right (`make layout-png`):
+
+![layout](alkis_core_layout.png)
