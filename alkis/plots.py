@@ -28,11 +28,11 @@ def deviations(xs, ys):
     return [y - (slope * x + intercept) for x, y in zip(xs, ys)]
 
 
-def baseline_samples(folder):
+def baseline_samples(root, corner):
     """vout - agnd at Cx = 0 in mV of every mismatch sample of one corner, both banks."""
-    logs = sorted(Path(folder).glob("**/run.log"))
+    logs = sorted(Path(root).glob(f"spec/baseline/{corner}_sample_*/run.log"))
     if not logs:
-        raise FigureError(f"no baseline run under {folder}")
+        raise FigureError(f"no baseline sample at {corner} under {root}")
     samples = []
     for log in logs:
         values = readings(log.read_text())
@@ -42,10 +42,10 @@ def baseline_samples(folder):
 
 def find_run(root, bench, corner):
     """The folder of one bench at one corner in a sign-off run."""
-    for candidate in (Path(root) / "spec" / bench / corner, Path(root) / bench / corner):
-        if candidate.is_dir():
-            return candidate
-    raise FigureError(f"no {bench} run at {corner} under {root}")
+    folder = Path(root) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise FigureError(f"no {bench} run at {corner} under {root}")
+    return folder
 
 
 def plot_transfer(root, out):
@@ -80,7 +80,7 @@ def plot_baseline(root, out):
 
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for position, corner in enumerate(CORNERS):
-        samples = baseline_samples(find_run(root, "baseline", corner))
+        samples = baseline_samples(root, corner)
         axes.plot([position] * len(samples), samples, linestyle="none", marker="o", alpha=0.6)
     axes.axhline(0.5, color="red", linestyle="--")
     axes.axhline(-0.5, color="red", linestyle="--")

@@ -57,7 +57,7 @@ def main(argv=None):
     printed = {}
     try:
         corner = blocks.Corner.from_environment()
-        found = blocks.parameters(corner)
+        found, transistors = blocks.parameters(corner, blocks.span if argv[0] == "agreement" else None)
         parameters = corner.folder / "params.txt"
         blocks.write(found, parameters)
         design = budget.read_parameters(parameters)
@@ -69,7 +69,7 @@ def main(argv=None):
         printed |= model
         if argv[0] == "agreement":
             ends = two_point(run.run_frames(parameters, run.two_banks((0.0, 2.0)), image=image), design["c16"] * 1e12)
-            span = transistor_figures.two_point(blocks.span(corner))
+            span = transistor_figures.two_point(transistors)
             printed |= {f"model_{name}": value for name, value in ends.items() if name.startswith("sens_err")}
             printed |= {f"transistors_{name}": value for name, value in span.items()}
             printed |= agreement(ends, span)

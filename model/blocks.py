@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from alkis.figures import NOISE_GAIN, FigureError, need, readings
@@ -19,6 +20,7 @@ STRAY_PF = 150.0          # Cp2 of benches/electrodes.spice
 DET_WIRE_PF = 0.2         # wire load on det in spice/alkis_frontend.spice
 BIAS_UA = 10.0            # iout1 and iout2 of the bias cell, the detectors' op-amps
 LEVEL_STEP = 0.125        # second level of the switch and DSE runs, V
+LEVEL_AT, LEVEL_END = "13.5u", "13.51u"  # the step, in T1 of frame 4 after frame 3 has been sampled
 
 
 class BlockError(RuntimeError):
@@ -73,7 +75,7 @@ class Corner:
         log = self.folder / f"{name}.log"
         deck.write_text(
             f"ALKIS model block run: {name}\n{self.header}\n{self.netlist}\n{circuit}\n"
-            f".control\nset num_threads=1\n{control}\n.endc\n.end\n"
+            f".control\nset num_threads=1\nset numdgt=10\n{control}\n.endc\n.end\n"
         )
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
@@ -157,42 +159,21 @@ xcore vdd 0 agcd det ib1 ib2 0 0 gco1 gsn1 0 0 gco2 gsn2 out1 outf1 out2 outf2 c
 * the unit geometry, eight in parallel
 v16 c16 0 dc 0 ac 1
 """ + "\n".join(f"xc16_{unit} c16 0 cap_cmim w=36.5u l=36.5u" for unit in range(1, 9))
-    control = """
-let w = 2*pi*1e4
-ac lin 1 1e4 1e4
-let cf1 = abs(imag(i(vdet)))/w
-let c16 = abs(imag(i(v16)))/w
-print cf1 c16
-alterparam sn1=0
-alterparam sn2=1
-alterparam co1=0
-alterparam co2=1
-alterparam drive1=0
-alterparam drive2=1
-reset
-ac lin 1 1e4 1e4
-let cf2 = abs(imag(i(vdet)))/w
-print cf2
-alterparam drive2=0
-alterparam drivedet=1
-reset
-ac lin 1 1e4 1e4
-let node2 = abs(imag(i(vdet)))/w
-print node2
-alterparam sn1=1
-alterparam sn2=0
-alterparam co1=1
-alterparam co2=0
-reset
-ac lin 1 1e4 1e4
-let node1 = abs(imag(i(vdet)))/w
-print node1
-alterparam sn1=0
-reset
-ac lin 1 1e4 1e4
-let det_off = abs(imag(i(vdet)))/w
-print det_off
-"""
+    # each reading: the switches and drives that change from the one before
+    steps = (
+        ("cf1", {}),
+        ("cf2", {"sn1": 0, "sn2": 1, "co1": 0, "co2": 1, "drive1": 0, "drive2": 1}),
+        ("node2", {"drive2": 0, "drivedet": 1}),
+        ("node1", {"sn1": 1, "sn2": 0, "co1": 1, "co2": 0}),
+        ("det_off", {"sn1": 0}),
+    )
+    control = ["let w = 2*pi*1e4"]
+    for name, changes in steps:
+        control += [f"alterparam {parameter}={value}" for parameter, value in changes.items()]
+        control += ["reset"] if changes else []
+        control += ["ac lin 1 1e4 1e4", f"let {name} = abs(imag(i(vdet)))/w", f"print {name}"]
+    control += ["let c16 = abs(imag(i(v16)))/w", "print c16"]
+    control = "\n".join(control)
     values = corner.run("capacitors", circuit, control)
     cf1, cf2, c16, node1, node2, det_off = need(values, "cf1", "cf2", "c16", "node1", "node2", "det_off")
     return {
@@ -219,17 +200,16 @@ xseq vddl 0 phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel tra
 """
 
 
-def switches(corner, cf1, cf2, vref):
-    """Charge that each detector's switches leave on its input at the ends of auto-zero and transfer.
+def switches(corner, vref):
+    """Output steps of each detector at the ends of auto-zero and of transfer, its ground at two levels.
 
-    The detectors run their own phases on the electrodes with Cx = 0, their ground at two levels.
-    In frame 3 CD2 auto-zeroes in T4 of frame 2, transfers in T1 and holds in T2, and CD1 auto-zeroes
-    in T2, transfers in T3 and holds in T4. A charge q on the input moves the output by -q/Cf.
+    The detectors run their own phases on the electrodes with Cx = 0. In frame 3, CD2 auto-zeroes
+    in T4 of frame 2, transfers in T1 and holds in T2, and CD1 auto-zeroes in T2, transfers in T3 and
+    holds in T4. The ground steps up in T1 of frame 4, and frame 5 is read again.
     """
     circuit = SEQUENCER + inline(ROOT / "build/sequencer.spice") + inline(ROOT / "benches/clocks.spice") + f"""
-.param vq={{vref}}
 vdd vdd 0 {{vdd}}
-vag agcd 0 {{vq}}
+vag agcd 0 pwl(0 {{vref}} {LEVEL_AT} {{vref}} {LEVEL_END} {{vref+{LEVEL_STEP}}})
 iib1 ib1 0 {BIAS_UA}u
 iib2 ib2 0 {BIAS_UA}u
 xlfb1 vddl vdd 0 fb1 gfb1 nfb1 level_shifter_critical
@@ -244,34 +224,30 @@ vexc exc 0 0
 cl1 out1 0 2p
 cl2 out2 0 2p
 """ + inline(ROOT / "benches/electrodes.spice")
-    control = """
-optran 1 1 1 10n 20u 0
-save v(out1) v(out2)
-foreach level 0 1
-  if $level = 1
-    alterparam vq=%g
-    reset
-  end
-  tran 10n 13u 0 10n
-  meas tran az2_$level find v(out2) at=8.99u
-  meas tran ct2_$level find v(out2) at=9.99u
-  meas tran hd2_$level find v(out2) at=10.99u
-  meas tran az1_$level find v(out1) at=10.99u
-  meas tran ct1_$level find v(out1) at=11.99u
-  meas tran hd1_$level find v(out1) at=12.99u
-end
-""" % (vref + LEVEL_STEP)
-    values = corner.run("switches", circuit, control)
-    parameters = {}
-    for detector, cf in ((1, cf1), (2, cf2)):
-        charges = []
+    control = ["optran 1 1 1 10n 20u 0", "save v(out1) v(out2)", "tran 10n 21u 0 10n"]
+    for level, start in ((0, 8), (1, 16)):
+        for name, detector, at in (("az2", 2, 0.99), ("ct2", 2, 1.99), ("hd2", 2, 2.99),
+                                   ("az1", 1, 2.99), ("ct1", 1, 3.99), ("hd1", 1, 4.99)):
+            control.append(f"meas tran {name}_{level} find v(out{detector}) at={start + at:g}u")
+    values = corner.run("switches", circuit, "\n".join(control))
+    steps = {}
+    for detector in (1, 2):
         for level in (0, 1):
             az, ct, hd = need(values, f"az{detector}_{level}", f"ct{detector}_{level}", f"hd{detector}_{level}")
-            charges.append((-cf * (ct - az), -cf * (hd - ct)))
-        parameters[f"q_az{detector}"] = charges[0][0]
-        parameters[f"dq_az{detector}"] = (charges[1][0] - charges[0][0]) / LEVEL_STEP
-        parameters[f"q_sn{detector}"] = charges[0][1]
-    return parameters
+            steps[f"az{detector}_{level}"] = ct - az
+            steps[f"sn{detector}_{level}"] = hd - ct
+    return steps
+
+
+def charges(steps, cf1, cf2):
+    """Switch charges from the output steps: a charge q on the input moves the output by -q/Cf."""
+    found = {}
+    for detector, cf in ((1, cf1), (2, cf2)):
+        low, high = -cf * steps[f"az{detector}_0"], -cf * steps[f"az{detector}_1"]
+        found[f"q_az{detector}"] = low
+        found[f"dq_az{detector}"] = (high - low) / LEVEL_STEP
+        found[f"q_sn{detector}"] = -cf * steps[f"sn{detector}_0"]
+    return found
 
 
 def dse(corner):
@@ -281,20 +257,23 @@ def dse(corner):
     if len(keep) != 18:
         raise BlockError(f"dse: found {len(keep)} of the DSE's 18 level shifters in spice/alkis_frontend.spice")
     circuit = SEQUENCER + inline(ROOT / "build/sequencer.spice") + inline(ROOT / "benches/clocks.spice") + """
-.param level=0
 xagnd vdd 0 vref agnd ib5 ota_buffer
 xdec agnd 0 decoupling_agnd
-""" + SUPPLIES + "\n".join(line.replace(" vss ", " 0 ") for line in keep) + """
+""" + SUPPLIES + "\n".join(line.replace(" vss ", " 0 ") for line in keep) + f"""
 * the detectors' outputs, each level about the ground and behind 50 ohm
-vo1 out1_s agnd {level}
+.param level=0
+vo1 out1_s agnd {{level}}
 ro1 out1_s out1 50
-vo2 out2_s agnd {-level}
+vo2 out2_s agnd {{-level}}
 ro2 out2_s out2 50
 xdse vdd 0 agnd out1 out2 vout dao dao ib3 gdz gout goutb gcfz gcfo gt1 gt2 gt3 gt4 gsela gselb gtra gtrb
 + gsa1 gsa2 gsa3 gsa4 gsb1 gsb2 gsb3 gsb4 dse
 cload vout 0 10p
 rload vout 0 1T
 """ + inline(ROOT / "spice/dse.spice") + inline(ROOT / "spice/decoupling.spice")
+    # Both levels are read in frames 2 and 3, as the full-circuit benches read vout. Reading the
+    # second level in frames 4 and 5 of one run moved the gain by 0.024 %, the DSE's offset
+    # still settling by about 30 uV over those frames.
     control = """
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd)
@@ -335,7 +314,9 @@ def span(corner):
     return corner.run("span", circuit[0], control)
 
 
-def parameters(corner):
+def parameters(corner, also=None):
+    """Every parameter of the corner. The block runs go side by side, one ngspice thread each, with
+    also(corner) beside them when given; its result comes back as the second value."""
     environment = os.environ
     found = {
         "corner": environment.get("SIGNOFF_CORNER", "unnamed"),
@@ -346,12 +327,23 @@ def parameters(corner):
     for name in ("temp_c", "vdd", "vref"):
         if math.isnan(found[name]):
             raise BlockError(f"the corner gives no {name}")
-    found |= amplifiers(corner)
-    found |= capacitors(corner)
-    found |= switches(corner, found["cf1"], found["cf2"], found["vref"])
-    found |= dse(corner)
-    found |= noise(corner)
-    return found
+    with ThreadPoolExecutor(max_workers=6) as pool:
+        runs = {
+            "amplifiers": pool.submit(amplifiers, corner),
+            "capacitors": pool.submit(capacitors, corner),
+            "switches": pool.submit(switches, corner, found["vref"]),
+            "dse": pool.submit(dse, corner),
+            "noise": pool.submit(noise, corner),
+        }
+        extra = pool.submit(also, corner) if also else None
+        results = {name: run.result() for name, run in runs.items()}
+        extra = extra.result() if extra else None
+    found |= results["amplifiers"]
+    found |= results["capacitors"]
+    found |= charges(results["switches"], found["cf1"], found["cf2"])
+    found |= results["dse"]
+    found |= results["noise"]
+    return found, extra
 
 
 def write(found, path):
@@ -367,7 +359,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         corner = Corner.from_environment()
-        found = parameters(corner)
+        found, _ = parameters(corner)
     except (BlockError, FigureError, OSError) as error:
         print(f"model.blocks: {error}", file=sys.stderr)
         return 1

@@ -48,15 +48,16 @@ class Plots(unittest.TestCase):
 
     def test_baseline_samples_of_every_run(self):
         with tempfile.TemporaryDirectory() as folder:
-            self.write(folder, "1/run.log", "vout0_a = 1e-4\nvout0_b = -2e-4\n")
-            self.write(folder, "2/run.log", "vout0_a = 3e-4\nvout0_b = 0\n")
-            samples = plots.baseline_samples(folder)
+            self.write(folder, "spec/baseline/tt_sample_1/run.log", "vout0_a = 1e-4\nvout0_b = -2e-4\n")
+            self.write(folder, "spec/baseline/tt_sample_2/run.log", "vout0_a = 3e-4\nvout0_b = 0\n")
+            self.write(folder, "spec/baseline/ff_hot_sample_1/run.log", "vout0_a = 9e-4\nvout0_b = 9e-4\n")
+            samples = plots.baseline_samples(folder, "tt")
         self.assertEqual(sorted(samples), [-0.2, 0.0, 0.1, 0.3])
 
     def test_no_baseline_run_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(FigureError):
-                plots.baseline_samples(folder)
+                plots.baseline_samples(folder, "tt")
 
 
 if __name__ == "__main__":

@@ -16,38 +16,20 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone of commit db08987, started 2026-12-23 14:17 UTC, which was green in 1870 s: `signoff run signoff/alkis.toml` ended in SIGNOFF OPEN with every open item on the pending list, and `signoff run signoff/alkis_core.toml` in SIGNOFF PASS. Every row that instantiates the core (all full-circuit rows, `loop`, `noise`) simulated its extracted netlist; the other blocks are their schematics, with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". Nothing comes from the model yet. The rows that are not built yet are listed in `signoff/pending`.
+Every figure below comes from one `.ci/run` on a clean clone (RUNLABEL). `signoff run signoff/alkis.toml` ended in SIGNOFF VERDICT_ALKIS and `signoff run signoff/alkis_core.toml` in SIGNOFF VERDICT_CORE. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
 
-| row | limit | worst figure | where | netlist of the core |
-|---|---|---|---|---|
-| function_tt | 118.75 to 131.25 mV | 124.46 mV | tt | extracted, fingers merged |
-| function | 118.75 to 131.25 mV | 124.42 to 124.47 mV | all three corners | extracted, fingers merged |
-| sensitivity | within +-2 % | -0.467 % | ss_cold | extracted, fingers merged |
-| sensitivity_extracted (`alkis_core.toml`) | within +-2 % | -0.469 % | ss_cold | extracted, as Magic gives it |
-| linearity | 0.2 % of full scale | 0.0028 % | ss_cold | extracted, fingers merged |
-| baseline, mean -+ 3 sigma of 16 samples | within +-0.5 mV | -0.155 to +0.001 / +0.021 to +0.130 / -0.358 to -0.147 mV | tt / ss_cold / ff_hot | extracted, fingers merged |
-| drift | 3 fF | 0.158 fF | tt | extracted, fingers merged |
-| drift_mismatch (the project's row, 4 seeds) | 3 fF | 0.241 fF | tt, seed 2 | extracted, fingers merged |
-| settling | 0.1 % | 0.0202 % | tt | extracted, fingers merged |
-| detector_pm | 55 degrees | 94.6 degrees | ss_cold | extracted, fingers merged |
-| ref_buffer_pm | 55 degrees | 74.1 degrees | ff_hot | no core in the bench |
-| agnd_buffer_pm | 55 degrees | 70.8 degrees | ff_hot | no core in the bench |
-| dse_pm | 55 degrees | 96.1 degrees | ff_hot | no core in the bench |
-| startup | 0.95 to 1.05 | 1.000 | all three corners | no core in the bench |
-| power | 8 mW | 5.66 mW | tt | extracted, fingers merged |
-| vout_hold (the project's row) | 0.1 % of full scale | 0.068 % | ss_cold | extracted, fingers merged |
-| group_gap (the project's row) | at least 3 ns | 5.41 ns | ff_hot | extracted, fingers merged |
-| powerup (the project's row) | 0.1 % of full scale | 0.076 % | tt | extracted, fingers merged |
-| noise (stretch) | 2 fF rms | 1.39 to 1.96 fF rms | worst at ff_hot | extracted, fingers merged |
-| core_area (stretch) | none | 174,850 um2 | bounding box of the drawn core | layout |
-| DRC and LVS of the core (`alkis_core.toml`) | zero errors, match | zero errors, matched | | layout |
-| fault no_startup | caught by startup | caught | | |
-| fault bank_b_sample_open | caught by function_tt | caught | tt | extracted, fingers merged |
-| fault det_via_missing (`alkis_core.toml`) | caught by LVS | caught, det of CD2 open | | layout |
+<!-- results begin -->
+<!-- results end -->
 
-The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner, which the design review traces to the DSE's own switch charge.
+| planted fault | caught by | result |
+|---|---|---|
+| no_startup (start-up devices removed from `bias.sch`) | startup | FAULT_NO_STARTUP |
+| bank_b_sample_open (one bank B capacitor off out2) | function_tt | FAULT_BANK_B |
+| halved_cf (the DSE's CF built from two units instead of four) | model_sensitivity | FAULT_HALVED_CF |
+| bank_b_sample_frame (bank B's sampling switches follow the frame toggle uninverted) | logic_bench | FAULT_LOGIC |
+| det_via_missing (`alkis_core.toml`, one det Via3 of CD2 left out) | LVS | FAULT_VIA |
 
-In the same CI run, vout - agnd at 2 pF moved by at most 0.075 % of full scale within the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 3.1 % in the few hundred ns after the T4 and T1 edges, when the DSE kicks agnd (`convert`, vout_late_pct_fs and vout_excursion_pct_fs).
+The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner, which the design review traces to the DSE's own switch charge.
 
 ### CI time
 

@@ -38,15 +38,15 @@ One `name value` pair a line in SI units, `#` starts a comment. Every name below
 | q_sn1, q_sn2 | det switch charge on the Cf input plate at the start of hold, C |
 | noise_v | rms noise of one charge transfer at a detector output, common to its transfer and hold samples, V |
 
-The design's files come from the block runs of `model/blocks.py`, which the model's benches in `signoff/alkis.toml` make at every corner and `make model-records` makes at typical and seven temperatures (`model/records.toml`). Each block run is an ngspice deck on signoff's models and cells of the corner, so the core is its extraction:
+The design's files come from the block runs of `model/blocks.py`, which the model's benches in `signoff/alkis.toml` make at every corner and `make model-records` makes at typical and seven temperatures (`model/records.toml`). Each block run is an ngspice deck on signoff's models and cells of the corner, so the core is its extraction. The runs go side by side, one ngspice thread each, and the `model` bench runs the whole front end at 0 and 2 pF beside them:
 
 | parameters | block run |
 |---|---|
 | vos_ref, vos_agnd, vos_agcd | the three buffers on the bias cell and their decoupling, operating point |
 | a_det1, a_det2, a_dse | each op-amp at unity gain on its own bias output, a series source in the loop, gain at 1 Hz |
 | cf1, cf2, cin1, cin2, cp2, c16 | AC at 10 kHz on the extracted core: the charge from each Cf output plate into det, the whole input node, det alone, and eight cap_cmim units of the Cf geometry |
-| q_az1, q_az2, dq_az1, dq_az2, q_sn1, q_sn2 | the extracted core with its shifters and the sequencer on the electrodes at Cx = 0, 13 us, with agcd at vref and 125 mV above it; the output steps at the ends of auto-zero and transfer times -Cf |
-| dse_gain, dse_offset | the DSE with its shifters, the sequencer and the AGND buffer, out1 and out2 from sources at agnd and 125 mV apart, four frames each |
+| q_az1, q_az2, dq_az1, dq_az2, q_sn1, q_sn2 | the extracted core with its shifters and the sequencer on the electrodes at Cx = 0 for 21 us, agcd at vref in frame 3 and 125 mV above it in frame 5; the output steps at the ends of auto-zero and transfer times -Cf |
+| dse_gain, dse_offset | the DSE with its shifters, the sequencer and the AGND buffer, out1 and out2 from sources at agnd and then 125 mV apart, four frames each, read in frames 2 and 3 as the full-circuit benches read vout |
 | noise_v | the `noise` bench's .noise runs of a detector in charge transfer and auto-zero |
 
 The block run moves the level on the auto-zero switch with the ground, since in ALKIS the switch opens at VQ before the output moves. Applied to y, as above, dq_az therefore overstates the signal-dependent part rather than leaving it out. The files in `tests/cases/params_dev_*.txt` were made by hand for the tests, and their figures are not design figures.
