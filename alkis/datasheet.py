@@ -4,6 +4,7 @@ python3 -m alkis.datasheet RUN_LABEL BUILD_FOLDER    (BUILD_FOLDER holds signoff
 """
 
 import csv
+import json
 import re
 import subprocess
 import sys
@@ -104,25 +105,50 @@ def limit_text(low, high, unit, stretch):
     return text + (" (stretch)" if stretch else "")
 
 
-def value_text(entries):
-    values = [value for _, value, _ in entries]
-    if len(values) == 1:
-        return f"{values[0]:.4g}"
-    return f"{min(values):.4g} to {max(values):.4g}"
+# rows whose bench no corner bears on, or that hold one figure of the layout
+NO_CORNER = ("logic_bench", "logic_reset", "flow_routing", "flow_setup_slow", "flow_hold_slow",
+             "flow_setup_fast", "flow_hold_fast", "core_area")
 
 
-def where_text(entries):
-    return ", ".join(dict.fromkeys(where for where, _, _ in entries))
+def number(value):
+    return f"{value:,.0f}" if abs(value) >= 1e4 else f"{value:.4g}"
+
+
+def figure_text(row, entries):
+    """Each corner's figure, or the window of a statistic such as mean -+ 3 sigma."""
+    groups = {}
+    for where, value, _ in entries:
+        groups.setdefault(where.split(",")[0], []).append(value)
+    unit = entries[0][2]
+    unit = f" {unit}" if unit else ""
+    parts = []
+    for where, values in groups.items():
+        shown = " to ".join(number(value) for value in sorted(values))
+        parts.append(shown if row in NO_CORNER else f"{where} {shown}")
+    return "; ".join(parts) + unit
 
 
 def results_table(values, limits):
-    lines = ["| row | limit | figure | where | from | bench |", "|---|---|---|---|---|---|"]
+    lines = ["| row | limit | figure | from | bench |", "|---|---|---|---|---|"]
     for row, entries in values.items():
         source, bench = ROWS.get(row, ("", ""))
         low, high, unit, stretch = limits.get(row, (None, None, "", False))
-        lines.append(f"| {row} | {limit_text(low, high, unit, stretch)} | {value_text(entries)} | "
-                     f"{where_text(entries)} | {source} | {bench} |")
+        lines.append(f"| {row} | {limit_text(low, high, unit, stretch)} | {figure_text(row, entries)} | "
+                     f"{source} | {bench} |")
     return "\n".join(lines)
+
+
+def parameter_text(name, value):
+    """A block-run parameter in the unit a designer reads it in."""
+    if name.startswith(("cf", "cin", "cp", "c16")):
+        return f"{name} {value * 1e12:.4f} pF"
+    if name.startswith(("q_", "dq_")):
+        return f"{name} {value * 1e15:+.3f} fC" + ("/V" if name.startswith("dq_") else "")
+    if name.startswith(("vos_", "dse_offset")):
+        return f"{name} {value * 1e3:+.4f} mV"
+    if name.startswith("a_"):
+        return f"{name} {value:,.0f}"
+    return f"{name} {value:.6g}"
 
 
 def budget_section(parameters, low_supply=None, high_supply=None):
@@ -136,7 +162,7 @@ def budget_section(parameters, low_supply=None, high_supply=None):
              "|---|---|---|---|---|---|"]
     for term, result in budget.terms(design):
         names = term.names if not callable(term.names) else ("cf1", "cf2", "c16")
-        shown = ", ".join(f"{name} {design[name]:.4g}" for name in names)
+        shown = ", ".join(parameter_text(name, design[name]) for name in names)
         allowed_sens = "" if term.sens_allowed_pct is None else f"{term.sens_allowed_pct:g}"
         allowed_base = "" if term.baseline_allowed_mv is None else f"{term.baseline_allowed_mv:g}"
         lines.append(f"| {term.name} | {shown} | {result['sens_err_pct']:+.3f} | {allowed_sens} | "
@@ -194,6 +220,29 @@ def area_section(core_area_um2, synth_log):
     return "\n".join(lines), device_sum
 
 
+FAULTS = {
+    "no_startup": "start-up devices removed from `bias.sch`",
+    "bank_b_sample_open": "one bank B capacitor of the DSE off out2",
+    "halved_cf": "the DSE's CF built from two units instead of four",
+    "bank_b_sample_frame": "bank B's sampling switches follow the frame toggle uninverted",
+    "det_via_missing": "one det Via3 of CD2 left out of the layout (`alkis_core.toml`)",
+}
+
+
+def faults_table(*reports):
+    """Each planted fault and what caught it, from the runs' report.json."""
+    lines = ["| planted fault | what it does | result |", "|---|---|---|"]
+    for path in reports:
+        try:
+            report = json.loads(Path(path).read_text())
+            items = report["checks"]["faults"]["items"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise DatasheetError(f"no faults in {path}: {error}") from None
+        for item in items:
+            lines.append(f"| {item['name']} | {FAULTS.get(item['name'], '')} | {item['status']}: {item['text']} |")
+    return "\n".join(lines)
+
+
 def fill(path, section, text):
     path = Path(path)
     content = path.read_text()
@@ -220,6 +269,8 @@ def main(argv=None):
         table = results_table(values, limits)
         fill(ROOT / "README.md", "results", f"From {label}.\n\n{table}")
         fill(ROOT / "doc/datasheet.md", "results", f"From {label}.\n\n{table}")
+        faults = faults_table(build / "signoff/alkis/report.json", build / "signoff/alkis_core/report.json")
+        fill(ROOT / "README.md", "faults", faults)
 
         runs = build / "signoff/alkis/spec/model"
         parameters = {corner: runs / corner / "params.txt" for corner in CORNERS}

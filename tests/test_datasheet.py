@@ -16,7 +16,11 @@ class Datasheet(unittest.TestCase):
         found = self.values("row,where,value,unit,netlist\nsensitivity,tt,-0.3,%,schematic\n"
                             "sensitivity,ss_cold,-0.47,%,schematic\n")
         self.assertEqual(found["sensitivity"], [("tt", -0.3, "%"), ("ss_cold", -0.47, "%")])
-        self.assertEqual(datasheet.value_text(found["sensitivity"]), "-0.47 to -0.3")
+        self.assertEqual(datasheet.figure_text("sensitivity", found["sensitivity"]), "tt -0.3; ss_cold -0.47 %")
+
+    def test_statistic_window_per_corner(self):
+        entries = [("tt, 3sigma of 16 samples", -0.15, "mV"), ("tt, 3sigma of 16 samples", 0.001, "mV")]
+        self.assertEqual(datasheet.figure_text("baseline", entries), "tt -0.15 to 0.001 mV")
 
     def test_garbled_value_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
@@ -29,6 +33,15 @@ class Datasheet(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
             datasheet.read_values("/nonexistent/values.csv")
+
+    def test_faults_from_a_report(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "report.json"
+            path.write_text('{"checks": {"faults": {"items": [{"name": "halved_cf", "status": "pass", "text": "caught"}]}}}')
+            self.assertIn("| halved_cf |", datasheet.faults_table(path))
+            path.write_text('{"checks": {}}')
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.faults_table(path)
 
     def test_limit_text(self):
         self.assertEqual(datasheet.limit_text(-2.0, 2.0, "%", False), "-2 to 2 %")

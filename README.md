@@ -21,13 +21,8 @@ Every figure below comes from one `.ci/run` on a clean clone (RUNLABEL). `signof
 <!-- results begin -->
 <!-- results end -->
 
-| planted fault | caught by | result |
-|---|---|---|
-| no_startup (start-up devices removed from `bias.sch`) | startup | FAULT_NO_STARTUP |
-| bank_b_sample_open (one bank B capacitor off out2) | function_tt | FAULT_BANK_B |
-| halved_cf (the DSE's CF built from two units instead of four) | model_sensitivity | FAULT_HALVED_CF |
-| bank_b_sample_frame (bank B's sampling switches follow the frame toggle uninverted) | logic_bench | FAULT_LOGIC |
-| det_via_missing (`alkis_core.toml`, one det Via3 of CD2 left out) | LVS | FAULT_VIA |
+<!-- faults begin -->
+<!-- faults end -->
 
 The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner, which the design review traces to the DSE's own switch charge.
 
