@@ -16,33 +16,77 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone (RUNLABEL). `signoff run signoff/alkis.toml` ended in SIGNOFF VERDICT_ALKIS and `signoff run signoff/alkis_core.toml` in SIGNOFF VERDICT_CORE. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
+Every figure below comes from one `.ci/run` on a clean clone of commit ec549c0, started 2026-12-23 17:35 UTC and green in 3266 s. Both `signoff run signoff/alkis.toml` and `signoff run signoff/alkis_core.toml` ended in SIGNOFF PASS, and `signoff/pending` holds the eight-electrode multiplexing, which is not built, and the CI time, which misses the specification's 30-minute aim. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
 
 <!-- results begin -->
+<!-- written by python3 -m alkis.datasheet; do not edit -->
+From the clean-clone `.ci/run` of commit ec549c0, started 2026-12-23 17:35 UTC, green in 3266 s.
+
+| row | limit | figure | from | bench |
+|---|---|---|---|---|
+| function_tt | 118.75 to 131.25 mV | tt 124.5 mV | transistors, extracted core | convert |
+| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.4; ff_hot 124.5 mV | transistors, extracted core | convert |
+| sensitivity | -2 to 2 % | tt -0.432; ss_cold -0.4672; ff_hot -0.4244 % | transistors, extracted core | transfer |
+| baseline | -0.5 to 0.5 mV | tt -0.1553 to 0.000998; ss_cold 0.02128 to 0.1305; ff_hot -0.3579 to -0.1475 mV | transistors, extracted core | baseline, 16 samples |
+| drift | at most 3 fF | tt 0.1579 fF | transistors, extracted core | drift |
+| linearity | at most 0.2 % of full scale | tt 0.001514; ss_cold 0.002818; ff_hot 0.00106 % of full scale | transistors, extracted core | transfer |
+| settling | at most 0.1 % | tt 0.02024; ss_cold 0.01776; ff_hot 0.01168 % | transistors, extracted core | settling |
+| detector_pm | at least 55 degree | tt 95.23; ss_cold 94.6; ff_hot 96.37 degree | transistors, extracted core | loop |
+| startup | 0.95 to 1.05 | tt 1; ss_cold 1; ff_hot 1 | transistors, schematic | startup |
+| power | at most 8 mW | tt 5.662 mW | transistors, extracted core | power |
+| noise | at most 2 fF rms (stretch) | tt 1.658; ss_cold 1.393; ff_hot 1.961 fF rms | estimate from .noise, extracted core | noise |
+| ref_buffer_pm | at least 55 degree | tt 75.21; ss_cold 76.15; ff_hot 74.14 degree | transistors, schematic | buffer_loop |
+| agnd_buffer_pm | at least 55 degree | tt 72.13; ss_cold 73.41; ff_hot 70.75 degree | transistors, schematic | buffer_loop |
+| dse_pm | at least 55 degree | tt 97.64; ss_cold 98.7; ff_hot 96.07 degree | transistors, schematic | dse_loop |
+| model_agreement | -0.5 to 0.5 % | tt 0.07082; ss_cold 0.09714; ff_hot 0.0422 % | model against transistors, extracted core | model |
+| logic_bench | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
+| logic_reset | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
+| flow_routing | at most 0 | 0 | routed sequencer, OpenROAD | flow |
+| flow_setup_slow | at least 0 ns | 8.243 ns | routed sequencer, OpenROAD | flow |
+| flow_hold_slow | at least 0 ns | 0.4482 ns | routed sequencer, OpenROAD | flow |
+| flow_setup_fast | at least 0 ns | 9.268 ns | routed sequencer, OpenROAD | flow |
+| flow_hold_fast | at least 0 ns | 0.1919 ns | routed sequencer, OpenROAD | flow |
+| core_area | reported (stretch) | 174,851 um2 | layout | layout |
+| drift_mismatch | at most 3 fF | tt sample 1 0.167; tt sample 2 0.2409; tt sample 3 0.1953; tt sample 4 0.1377 fF | transistors, extracted core | drift, 4 samples |
+| vout_hold | at most 0.1 % of full scale | tt 0.06376; ss_cold 0.06848; ff_hot 0.0472 % of full scale | transistors, extracted core | convert |
+| group_gap | at least 3 ns | tt 8.95; ss_cold 13.92; ff_hot 5.41 ns | transistors, extracted core | convert |
+| powerup | at most 0.1 % of full scale | tt 0.07624 % of full scale | transistors, extracted core | powerup |
+| model_sensitivity | -2 to 2 % | tt -0.3618; ss_cold -0.3713; ff_hot -0.3825 % | model, parameters from block runs | model_blocks |
+| sensitivity_extracted | -2 to 2 % | tt -0.4347; ss_cold -0.4694; ff_hot -0.4247 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
 <!-- results end -->
 
 <!-- faults begin -->
+<!-- written by python3 -m alkis.datasheet; do not edit -->
+| planted fault | what it does | result |
+|---|---|---|
+| no_startup | start-up devices removed from `bias.sch` | pass: caught by spec:startup: 3.644182e-08 (at least 0.95, at most 1.05) at ss_cold; 3 values from 3.6442e-08 to 0.99995, 2 outside |
+| bank_b_sample_frame | bank B's sampling switches follow the frame toggle uninverted | pass: caught by spec:logic_bench: 658 (at most 0) at tt |
+| bank_b_sample_open | one bank B capacitor of the DSE off out2 | pass: caught by spec:function_tt: 93.3073 mV (at least 118.75, at most 131.25) at tt |
+| halved_cf | the DSE's CF built from two units instead of four | pass: caught by spec:model_sensitivity: 99.1871 % (at least -2, at most 2) at ff_hot; 3 values from 98.998 to 99.187, 3 outside |
+| det_via_missing | one det Via3 of CD2 left out of the layout (`alkis_core.toml`) | pass: caught by lvs:alkis_core: 43 nets in the layout, 42 in the schematic; in the layout, port det lacks 1 sg13_hv_nmos source/drain; unmatched nets of the layout: net@(160.54,15.5) (1 sg13_hv_nmos source/drain) |
 <!-- faults end -->
 
 The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner, which the design review traces to the DSE's own switch charge.
 
 ### CI time
 
-The same run took 1870 s of wall time and 12,347 s of user CPU time on the 8 cores, with both configurations side by side. The wall time of each run below is from the creation and last change of its log.
+The run above took 3266 s of wall time on the 8 cores, with both configurations side by side: 2874 s for the rows of `alkis.toml` and 384 s for its planted faults, which start once every row is done. The wall time of each run below is from the creation and last change of its folder.
 
 | bench | runs | wall a run (s) | wall in all (s) |
 |---|---|---|---|
-| baseline (16 samples at each of three corners) | 48 | 97 to 209 | 6,279 |
-| transfer (five points at each corner) | 3 | 669 to 905 | 2,249 |
-| drift and drift_mismatch (three temperatures in a run) | 5 | 307 to 328 | 1,595 |
-| two-point transfer of `alkis_core.toml` | 3 | 483 to 545 | 1,512 |
-| convert | 3 | 288 to 412 | 989 |
-| settling | 3 | 186 to 289 | 679 |
-| fault bank_b_sample_open (convert at tt) | 1 | 212 | 212 |
-| power, powerup | 2 | 122, 129 | 251 |
-| loop, dse_loop, buffer_loop, noise, startup, faults no_startup and det_via_missing | 19 | 1 to 17 | 109 |
+| baseline (16 samples at each of three corners) | 48 | 143 to 325 | 10,188 |
+| transfer (five points at each corner) | 3 | 929 to 1,318 | 3,224 |
+| drift and drift_mismatch (three temperatures in a run) | 5 | 474 to 622 | 2,627 |
+| model (block runs beside the front end at 0 and 2 pF) | 3 | 435 to 608 | 1,480 |
+| settling | 3 | 393 to 559 | 1,346 |
+| convert | 3 | 350 to 595 | 1,305 |
+| two-point transfer of `alkis_core.toml` | 3 | 687 to 742 | 2,131 |
+| model_blocks (block runs and the model) | 3 | 198 to 216 | 614 |
+| power, powerup | 2 | 293, 212 | 505 |
+| flow, logic, loop, dse_loop, buffer_loop, noise, startup | 17 | 2 to 99 | 248 |
+| planted faults, after the rows (bank_b_sample_open's convert at tt the longest) | 9 | | 384 for the check |
 
-The longest single run, transfer at ss_cold, sets no limit, because the 48 baseline samples keep the cores busy for most of the run.
+The clean-clone run of commit 5b1a0d8 an hour earlier, with the model's block runs still one after another, took 2667 s, its benches about 30 % faster (48 baseline samples in 7,827 s). Nothing else ran on the machine in either run, so we put the difference down to the host's speed. The 30-minute aim of the specification is not met, and the project's 45-minute bound only in the faster run.
 
 ## Using it
 

@@ -97,4 +97,4 @@ A record ends with `# end`, and `model/measure.py` refuses one without it. It al
 
 The temperature sweep runs the model at every 1 C from -40 to 105 C at Cx = 0 and 1 pF, with each parameter interpolated linearly between the files of the nearest temperatures. It refuses a temperature outside the files and files of mixed corners. It gives the baseline drift in fF at 62.5 mV/pF and the output's temperature coefficient at 1 pF from 25 to 100 C, which Peng and Chan give as 0.045 mV/C (section IV, Table V). The linearity record takes 0 to 2 pF in 10 fF steps through both banks, and the noise record takes 10,000 frames at 1 pF with seed 1 and gives the spread of single frames and of 25-frame averages. Each record folder holds a CSV, a summary with the command, a PNG and `run.log` with the exit status.
 
-The plots need matplotlib, which the machine image does not have, so the records were made with a Python that has it from pip (`make model-records PYTHON=...`). CI does not make them.
+The committed records in `model/records/tt/` were made on 2026-12-23 with the block runs of commit a2bf70e, whose switch-charge run still used two transients; the single transient that replaced it gave the same charges at tt to every printed digit. The 10,000-frame CSV is not committed, only its summary and plot. The plots need matplotlib, which the machine image does not have, so the records were made with a Python that has it from pip (`make model-records PYTHON=...`). CI does not make them.
