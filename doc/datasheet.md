@@ -56,7 +56,7 @@ Each row is held at the three corners of the specification (tt at 3.3 V and 27 C
 
 <!-- results begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-From the clean-clone `.ci/run` of commit ec549c0, started 2026-12-23 17:35 UTC, green in 3266 s.
+From the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, green in 2639 s.
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
@@ -99,7 +99,7 @@ The budget evaluates the output expression of section III of the Peng and Chan p
 
 <!-- budget begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit ec549c0, started 2026-12-23 17:35 UTC, green in 3266 s.
+Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, green in 2639 s.
 
 | term | from the block runs | sensitivity error (%) | allowed (%) | baseline (mV) | allowed (mV) |
 |---|---|---|---|---|---|
