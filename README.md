@@ -193,4 +193,4 @@ The reset test (`tb/reset_test.sv`) starts eleven copies of the sequencer with e
 | `crossings/` | the configuration of the crossings, outside CI, and the writer of `doc/crossings.md` |
 | `model/` | the error budget, the block runs that give the model its parameters, the real-number model behind the sequencer, its testbench and the record writers |
 | `tests/` | tests of the figure code, the netlist writer, the budget, the model and the logic runners; `tests/faults/` holds the planted faults and `tests/cases/` the inputs that we wrote for tests |
-| `doc/` | the design review table, the crossings table, the layout picture and one note a design failure |
+| `doc/` | the datasheet and its curves (`plots/`), the model and budget description, the design review table, the crossings table, the layout picture and one note a design failure |
