@@ -6,8 +6,8 @@ python3 -m alkis.datasheet RUN_LABEL BUILD_FOLDER    (BUILD_FOLDER holds signoff
 import csv
 import json
 import re
-import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 from alkis import area
@@ -76,19 +76,13 @@ def read_values(path):
 
 
 def read_limits(*paths):
+    """Each spec row's bounds, unit and whether it is a stretch row, from the configurations."""
     limits = {}
     for path in paths:
-        text = Path(path).read_text()
-        for block in re.split(r"\n(?=\[\[spec\]\])", text):
-            name = re.search(r'^name = "(\w+)"', block, re.MULTILINE)
-            if not block.startswith("[[spec]]") or not name:
-                continue
-            low = re.search(r"^min = (\S+)", block, re.MULTILINE)
-            high = re.search(r"^max = (\S+)", block, re.MULTILINE)
-            unit = re.search(r'^unit = "([^"]*)"', block, re.MULTILINE)
-            stretch = re.search(r"^stretch = true", block, re.MULTILINE)
-            limits[name.group(1)] = (low and float(low.group(1)), high and float(high.group(1)),
-                                     unit.group(1) if unit else "", bool(stretch))
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+        for row in rows:
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
     return limits
 
 

@@ -7,14 +7,12 @@ python3 -m model.bench agreement    the same, then the whole front end at 0 and 
 import sys
 
 from alkis import figures as transistor_figures
-from alkis.figures import FigureError
+from alkis.figures import BANKS, FigureError
 from model import blocks, budget, measure, run
 from model.blocks import BlockError
 from model.budget import ParameterError
 from model.measure import RecordError
 from model.run import ModelError
-
-BANKS = ("a", "b")
 
 
 def ratio_pct(model_pct, transistor_pct):

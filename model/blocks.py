@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from alkis.figures import NOISE_GAIN, FigureError, need, readings
+from model import budget
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -46,11 +47,6 @@ def inline(path, seen=None):
             continue
         lines.append(line)
     return "\n".join(lines)
-
-
-def body(path):
-    """An included file without its title line, for decks that begin with their own."""
-    return inline(path)
 
 
 class Corner:
@@ -295,23 +291,25 @@ end
     return {"dse_gain": sum(gains) / 2, "dse_offset": sum(low) / 2}
 
 
+def bench_deck(name):
+    """A bench deck of benches/ as circuit and control, without its title line and signoff's cells."""
+    circuit = inline(ROOT / "benches" / f"{name}.sp").split("\n", 1)[1].split(".control", 1)
+    if len(circuit) != 2:
+        raise BlockError(f"benches/{name}.sp has no .control section")
+    return circuit[0], circuit[1].rsplit(".endc", 1)[0]
+
+
 def noise(corner):
     """rms noise of one charge transfer at a detector output, from the noise bench's .noise runs."""
-    circuit = inline(ROOT / "benches/noise.sp").split("\n", 1)[1].split(".control", 1)
-    if len(circuit) != 2:
-        raise BlockError("noise: benches/noise.sp has no .control section")
-    values = corner.run("noise", circuit[0], circuit[1].rsplit(".endc", 1)[0])
+    values = corner.run("noise", *bench_deck("noise"))
     out_ct, cfa_az = need(values, "out_ct", "cfa_az")
     return {"noise_v": math.sqrt(out_ct ** 2 + (NOISE_GAIN * cfa_az) ** 2)}
 
 
 def span(corner):
     """The transistors' span from Cx = 0 to 2 pF: the convert bench on the whole front end."""
-    circuit = (f".include {STDCELLS}\n" + inline(ROOT / "benches/convert.sp").split("\n", 1)[1]).split(".control", 1)
-    if len(circuit) != 2:
-        raise BlockError("span: benches/convert.sp has no .control section")
-    control = circuit[1].rsplit(".endc", 1)[0]
-    return corner.run("span", circuit[0], control)
+    circuit, control = bench_deck("convert")
+    return corner.run("span", f".include {STDCELLS}\n{circuit}", control)
 
 
 def parameters(corner, also=None):
@@ -347,10 +345,10 @@ def parameters(corner, also=None):
 
 
 def write(found, path):
-    lines = ["# model parameters from the block runs of model/blocks.py"]
-    for name, value in found.items():
-        lines.append(f"{name} {value}" if isinstance(value, str) else f"{name} {value:.9g}")
-    Path(path).write_text("\n".join(lines) + "\n")
+    unknown = set(found) - {"corner", *budget.NUMBERS, *budget.OPTIONAL}
+    if unknown:
+        raise BlockError(f"parameters that the model does not read: {', '.join(sorted(unknown))}")
+    budget.write_parameters(found, path, header="model parameters from the block runs of model/blocks.py")
 
 
 def main(argv=None):
@@ -360,10 +358,10 @@ def main(argv=None):
     try:
         corner = Corner.from_environment()
         found, _ = parameters(corner)
+        write(found, arguments.out or corner.folder / "params.txt")
     except (BlockError, FigureError, OSError) as error:
         print(f"model.blocks: {error}", file=sys.stderr)
         return 1
-    write(found, arguments.out or corner.folder / "params.txt")
     for name, value in found.items():
         if not isinstance(value, str):
             print(f"{name} = {value:.6g}")
