@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(CELLS:%=build/xschem/%.spice) build/sequencer.spice
+NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/alkis_core.lvs.spice build/sequencer.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -16,13 +16,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists
 
-netlists: $(NETLISTS) benches/clocks.spice build/layout/alkis_core.gds build/layout/alkis_core.merged.spice
+netlists: $(NETLISTS) benches/clocks.spice benches/core_gates.spice build/layout/alkis_core.gds build/layout/alkis_core.merged.spice
 
 layout: build/layout/alkis_core.gds
 
 # committed, and written again only when its generator changes
 benches/clocks.spice: benches/edges.py
 	$(PYTHON) benches/edges.py $@
+
+benches/core_gates.spice: benches/core_gates.py
+	$(PYTHON) benches/core_gates.py $@
 
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 
@@ -34,9 +37,17 @@ build/xschem/%.spice: xschem/%.sch
 	rm -f build/xschem/$*.raw
 
 # The core netlists its op-amps and Cf pair from their own sheets. It is drawn, so its wiring
-# comes from the extraction and the estimated wire loads of those sheets are left out.
-build/xschem/alkis_core.spice: xschem/ota_miller.sch xschem/ota_miller.sym xschem/cf_pair.sch xschem/cf_pair.sym
-build/xschem/alkis_core.spice: NETLIST_EDIT := ; /cparasitic/d
+# comes from the extraction, and its LVS netlist leaves out the estimated wire loads of those sheets.
+build/xschem/alkis_core.lvs.spice: xschem/alkis_core.sch xschem/ota_miller.sch xschem/ota_miller.sym xschem/cf_pair.sch xschem/cf_pair.sym
+	@mkdir -p build/xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem -N alkis_core.raw $< > build/xschem/alkis_core.log 2>&1
+	sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /cparasitic/d' build/xschem/alkis_core.raw > $@
+	rm -f build/xschem/alkis_core.raw
+
+# The simulated core takes ota_miller from its own netlist, with its wire loads, as the DSE
+# does: ngspice keeps the first of two definitions, so the core's copy would strip the DSE's.
+build/xschem/alkis_core.spice: build/xschem/alkis_core.lvs.spice
+	awk '/^\.subckt ota_miller /{skip=1} !skip{print} skip&&/^\.ends/{skip=0}' $< > $@
 
 # Magic names the GDS top cell after the path unless it saves from the output folder, and
 # it writes rppd without the EXTBlock layer that the kit's deck wants, which extblock.py adds.
@@ -48,7 +59,7 @@ build/layout/alkis_core.gds: layout/alkis_core.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # signoff's extraction of the core, with its fingers merged for the full-circuit benches
-build/layout/alkis_core.merged.spice: build/layout/alkis_core.gds build/xschem/alkis_core.spice layout/merge_fingers.py
+build/layout/alkis_core.merged.spice: build/layout/alkis_core.gds build/xschem/alkis_core.lvs.spice layout/merge_fingers.py
 	signoff extract signoff/alkis_core.toml alkis_core > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/alkis_core.spice $@
 

@@ -204,6 +204,29 @@ def two_point(values):
     return figures
 
 
+CORE_FRAMES = (1, 2)
+
+
+def core(values):
+    """Sensitivity error of the core alone: the DSE's sum of a frame's four samples, at 0 and 2 pF."""
+    cref = cref_pf(values)
+    figures, errors = {}, []
+    for frame in CORE_FRAMES:
+        sums = []
+        for step in (0, 2):
+            names = [f"out{side}_{sample}_f{frame}_cx{step}" for side, sample in
+                     ((1, "ct"), (1, "hold"), (2, "ct"), (2, "hold"))]
+            one_ct, one_hold, two_ct, two_hold = need(values, *names)
+            sums.append((one_ct + one_hold - two_ct - two_hold) / 4)
+        span = normalised((sums[1] - sums[0]) * 1e3, cref)
+        figures[f"span_f{frame}_mv"] = span
+        errors.append((span / FULL_SCALE_MV - 1) * 100)
+        figures[f"sens_err_f{frame}_pct"] = errors[-1]
+    figures["sens_err_pct"] = worst(errors)
+    figures["cref_pf"] = cref
+    return figures
+
+
 def baseline(values):
     readings_mv = [value * 1e3 for value in need(values, *(f"vout0_{bank}" for bank in BANKS))]
     figures = {f"baseline_{bank}_mv": value for bank, value in zip(BANKS, readings_mv)}
@@ -289,7 +312,7 @@ def tenframes(values):
 BENCHES = {
     "convert": convert,
     "transfer": transfer,
-    "two_point": two_point,
+    "core": core,
     "baseline": baseline,
     "drift": drift,
     "settling": settling,

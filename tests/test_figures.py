@@ -213,6 +213,49 @@ class TwoPoint(unittest.TestCase):
             figures.two_point(values)
 
 
+class Core(unittest.TestCase):
+    def values(self, span_f1, span_f2, reference_pf=16.0):
+        """out1 and out2 of a pair that moves apart by half the span each, around 1 V."""
+        readings = reference(reference_pf)
+        for frame, span in ((1, span_f1), (2, span_f2)):
+            for step, cx in ((0, 0.0), (2, 2.0)):
+                move = span * cx / 2.0 * 1e-3
+                readings[f"out1_ct_f{frame}_cx{step}"] = 1.0 + move / 2
+                readings[f"out1_hold_f{frame}_cx{step}"] = 1.0026 + move / 2
+                readings[f"out2_ct_f{frame}_cx{step}"] = 1.0 - move * 1.5
+                readings[f"out2_hold_f{frame}_cx{step}"] = 1.0026 - move * 1.5
+        return figures.readings(log(**readings))
+
+    def test_on_target(self):
+        result = figures.core(self.values(125.0, 125.0))
+        self.assertAlmostEqual(result["span_f1_mv"], 125.0, places=6)
+        self.assertAlmostEqual(result["sens_err_pct"], 0.0, places=6)
+
+    def test_halved_sensitivity(self):
+        self.assertAlmostEqual(figures.core(self.values(62.5, 62.5))["sens_err_pct"], -50.0, places=6)
+
+    def test_swapped_outputs_show(self):
+        self.assertAlmostEqual(figures.core(self.values(-125.0, -125.0))["sens_err_pct"], -200.0, places=6)
+
+    def test_normalised_to_the_reference(self):
+        self.assertAlmostEqual(figures.core(self.values(125.0, 125.0, 16.32))["sens_err_pct"], 2.0, places=6)
+
+    def test_worse_frame_in_either_order(self):
+        self.assertAlmostEqual(figures.core(self.values(125.0, 127.5))["sens_err_pct"], 2.0, places=6)
+        self.assertAlmostEqual(figures.core(self.values(127.5, 125.0))["sens_err_pct"], 2.0, places=6)
+
+    def test_missing_reading_fails(self):
+        values = self.values(125.0, 125.0)
+        del values["out2_hold_f2_cx2"]
+        with self.assertRaises(FigureError):
+            figures.core(values)
+
+    def test_garbled_reading_fails(self):
+        text = log(**self.values(125.0, 125.0)).replace("out1_ct_f1_cx2 = 1", "out1_ct_f1_cx2 = failed")
+        with self.assertRaises(FigureError):
+            figures.core(figures.readings(text))
+
+
 class TenFrames(unittest.TestCase):
     def values(self, frames):
         return {f"vout_frame{frame}": value for frame, value in zip(range(2, 11), frames)}
