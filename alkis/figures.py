@@ -234,6 +234,22 @@ def baseline(values):
     return figures
 
 
+RIPPLE_PHASES = (0, 90, 180, 270)  # degrees, read as rippled0 to rippled270
+
+
+def ripple(values):
+    """Largest change of the result with a sine on vdd, per volt of its amplitude, in mV/V."""
+    (amplitude,) = need(values, "ripple_v")
+    if not amplitude > 0:
+        raise FigureError(f"the ripple amplitude reads {amplitude} V")
+    changes = []
+    for bank in BANKS:
+        (still,) = need(values, f"still_{bank}")
+        changes += [(value - still) * 1e3 / amplitude
+                    for value in need(values, *(f"rippled{degrees}_{bank}" for degrees in RIPPLE_PHASES))]
+    return {"ripple_mv_per_v": abs(worst(changes))}
+
+
 DRIFT_TEMPERATURES = (-40, 27, 105)  # C, read as vtemp0 to vtemp2
 
 
@@ -313,6 +329,7 @@ BENCHES = {
     "convert": convert,
     "transfer": transfer,
     "core": core,
+    "ripple": ripple,
     "baseline": baseline,
     "drift": drift,
     "settling": settling,

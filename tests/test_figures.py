@@ -256,6 +256,36 @@ class Core(unittest.TestCase):
             figures.core(figures.readings(text))
 
 
+class Ripple(unittest.TestCase):
+    def values(self, change_a, change_b, amplitude=0.1):
+        readings = {"ripple_v": amplitude, "still_a": 0.0001, "still_b": -0.0002}
+        for degrees in figures.RIPPLE_PHASES:
+            share = {0: 0.0, 90: 1.0, 180: 0.0, 270: -1.0}[degrees]
+            readings[f"rippled{degrees}_a"] = 0.0001 + share * change_a * 1e-3
+            readings[f"rippled{degrees}_b"] = -0.0002 + share * change_b * 1e-3
+        return readings
+
+    def test_known_change_per_volt(self):
+        self.assertAlmostEqual(figures.ripple(self.values(0.02, 0.01))["ripple_mv_per_v"], 0.2, places=9)
+
+    def test_amplitude_divides(self):
+        self.assertAlmostEqual(figures.ripple(self.values(0.02, 0.01, 0.05))["ripple_mv_per_v"], 0.4, places=9)
+
+    def test_worse_bank_in_either_order(self):
+        self.assertAlmostEqual(figures.ripple(self.values(0.01, -0.03))["ripple_mv_per_v"], 0.3, places=9)
+        self.assertAlmostEqual(figures.ripple(self.values(-0.03, 0.01))["ripple_mv_per_v"], 0.3, places=9)
+
+    def test_missing_phase_fails(self):
+        values = self.values(0.02, 0.01)
+        del values["rippled180_b"]
+        with self.assertRaises(FigureError):
+            figures.ripple(values)
+
+    def test_no_amplitude_fails(self):
+        with self.assertRaises(FigureError):
+            figures.ripple(self.values(0.02, 0.01, 0.0))
+
+
 class TenFrames(unittest.TestCase):
     def values(self, frames):
         return {f"vout_frame{frame}": value for frame, value in zip(range(2, 11), frames)}
