@@ -182,9 +182,16 @@ def comparison(values):
     return "\n".join(lines)
 
 
+def shifter_count(cell):
+    """Instances of one shifter cell in the front end."""
+    text = (ROOT / "spice/alkis_frontend.spice").read_text()
+    return sum(1 for line in text.splitlines() if line.split()[-1:] == [cell] and line.startswith("x"))
+
+
 def area_section(core_area_um2, synth_log):
+    shifters = ("level_shifter", "level_shifter_single", "level_shifter_critical", "level_shifter_critical_single")
     netlists = [ROOT / "build/xschem" / f"{cell}.spice" for cell in
-                ("ota_miller", "ota_buffer", "bias", "level_shifter", "level_shifter_critical", "cf_pair", "alkis_core")]
+                ("ota_miller", "ota_buffer", "bias", *shifters, "cf_pair", "alkis_core")]
     netlists += [ROOT / "spice/dse.spice", ROOT / "spice/excitation.spice", ROOT / "spice/decoupling.spice"]
     subcircuits = {}
     for path in netlists:
@@ -198,8 +205,7 @@ def area_section(core_area_um2, synth_log):
         ("ota_buffer (REF, agnd, agcd)", 3, area.block_area("ota_buffer", subcircuits), "device sum"),
         ("decoupling_agnd", 1, area.block_area("decoupling_agnd", subcircuits), "device sum"),
         ("decoupling_agcd", 1, area.block_area("decoupling_agcd", subcircuits), "device sum"),
-        ("level_shifter", 12, area.block_area("level_shifter", subcircuits), "device sum"),
-        ("level_shifter_critical", 12, area.block_area("level_shifter_critical", subcircuits), "device sum"),
+        *((cell, shifter_count(cell), area.block_area(cell, subcircuits), "device sum") for cell in shifters),
         ("bias", 1, area.block_area("bias", subcircuits), "device sum"),
         ("excitation", 1, area.block_area("excitation", subcircuits), "device sum"),
         ("sequencer", 1, float(match.group(1)), "standard-cell area from Liberty"),

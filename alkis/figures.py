@@ -159,6 +159,8 @@ def gate_timing(values, edge=TIMING_EDGE):
         "close_on_ns": max(times("close", "on")),
         "group_gap_ns": min(min(times("open", "start")) - max(times("crit", "off")),
                             min(times("close", "start")) - max(times("open", "off"))),
+        # room for the electrode switches of a later channel, which open and close in between
+        "fourth_window_ns": min(times("close", "start")) - max(times("open", "off")),
     }
 
 

@@ -8,8 +8,8 @@ ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, four frames each
 * where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
-save v(vout) v(agnd) v(vdd) v(cref) v(cref_lo) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh) v(xdut.gt2)
-+ v(xdut.gco1) v(xdut.gfb2) v(xdut.gel) v(xdut.gt3) v(xdut.agcd)
+save v(vout) v(agnd) v(vdd) v(cref) v(cref_lo) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh)
++ v(xdut.gco1) v(xdut.gfb2) v(xdut.gel) v(xdut.gt3) v(xdut.gsa3) v(xdut.agcd)
 tran 20n 16u 0 20n
 let cref16_across = v(cref) - v(cref_lo)
 meas tran cref16_vs find v(cref_lo) at=0.9u
@@ -27,11 +27,12 @@ foreach gate gfb1 gsa2
   meas tran t_crit_{$gate}_off when v(xdut.{$gate})=1.2 fall=1 from=$&edge
   meas tran t_crit_{$gate}_low when v(xdut.{$gate})=$&fall_end fall=1 from=$&edge
 end
-foreach gate gca1 geh gt2
+* gca1 also drives the DSE's T2 tracking switch
+foreach gate gca1 geh
   meas tran t_open_{$gate}_start when v(xdut.{$gate})=$&fall_start fall=1 from=$&edge
   meas tran t_open_{$gate}_off when v(xdut.{$gate})=1.2 fall=1 from=$&edge
 end
-foreach gate gco1 gfb2 gel gt3
+foreach gate gco1 gfb2 gel gt3 gsa3
   meas tran t_close_{$gate}_start when v(xdut.{$gate})=1.5 rise=1 from=$&edge
   meas tran t_close_{$gate}_on when v(xdut.{$gate})=$&fall_start rise=1 from=$&edge
 end

@@ -14,6 +14,8 @@
 .include ../build/xschem/bias.spice
 .include ../build/xschem/level_shifter.spice
 .include ../build/xschem/level_shifter_critical.spice
+.include ../build/xschem/level_shifter_single.spice
+.include ../build/xschem/level_shifter_critical_single.spice
 .include ../build/xschem/alkis_core.spice
 .include electrodes.spice
 

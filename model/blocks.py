@@ -191,7 +191,7 @@ vddl vddl 0 {{vddl}}
 rphi1 phi1_s phi1 50
 rphi2 phi2_s phi2 50
 rrst rst_s rst_n 50
-xseq vddl 0 phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
+xseq vddl 0 phi1 phi2 rst_n fb1 fb2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
 + smpa1 smpa2 smpa3 smpa4 smpb1 smpb2 smpb3 smpb4 sequencer
 """
 
@@ -208,10 +208,10 @@ vdd vdd 0 {{vdd}}
 vag agcd 0 pwl(0 {{vref}} {LEVEL_AT} {{vref}} {LEVEL_END} {{vref+{LEVEL_STEP}}})
 iib1 ib1 0 {BIAS_UA}u
 iib2 ib2 0 {BIAS_UA}u
-xlfb1 vddl vdd 0 fb1 gfb1 nfb1 level_shifter_critical
-xlfb2 vddl vdd 0 fb2 gfb2 nfb2 level_shifter_critical
-xlaz1 vddl vdd 0 az1 gca1 gco1 level_shifter
-xlaz2 vddl vdd 0 az2 gca2 gco2 level_shifter
+xlfb1 vddl vdd 0 fb1 gfb1 level_shifter_critical_single
+xlfb2 vddl vdd 0 fb2 gfb2 level_shifter_critical_single
+xlaz1 vddl vdd 0 trk2 gca1 gco1 level_shifter
+xlaz2 vddl vdd 0 dz gca2 gco2 level_shifter
 xlsn vddl vdd 0 sn gsn1 gsn2 level_shifter
 xcore vdd 0 agcd det ib1 ib2 gfb1 gca1 gco1 gsn1 gfb2 gca2 gco2 gsn2 out1 out1 out2 out2 cfa1 cfa2 alkis_core
 xel exc det electrodes cx=0
@@ -249,7 +249,7 @@ def charges(steps, cf1, cf2):
 def dse(corner):
     """The DSE's gain and offset, its inputs held at two levels about the ground for four frames."""
     shifters = inline(ROOT / "spice/alkis_frontend.spice")
-    keep = [line for line in shifters.splitlines() if re.match(r"x(ldz|lout|ls[ab]\d|lcf|lt\d|lsel|ltr[ab])\s", line)]
+    keep = [line for line in shifters.splitlines() if re.match(r"x(ldz|lout|ls[ab]\d|laz[12]|lt\d|lsel|ltr[ab])\s", line)]
     if len(keep) != 18:
         raise BlockError(f"dse: found {len(keep)} of the DSE's 18 level shifters in spice/alkis_frontend.spice")
     circuit = SEQUENCER + inline(ROOT / "build/sequencer.spice") + inline(ROOT / "benches/clocks.spice") + """
@@ -262,7 +262,7 @@ vo1 out1_s agnd {{level}}
 ro1 out1_s out1 50
 vo2 out2_s agnd {{-level}}
 ro2 out2_s out2 50
-xdse vdd 0 agnd out1 out2 vout dao dao ib3 gdz gout goutb gcfz gcfo gt1 gt2 gt3 gt4 gsela gselb gtra gtrb
+xdse vdd 0 agnd out1 out2 vout dao dao ib3 gdz gout goutb gca2 gco2 gt1 gca1 gt3 gt4 gsela gselb gtra gtrb
 + gsa1 gsa2 gsa3 gsa4 gsb1 gsb2 gsb3 gsb4 dse
 cload vout 0 10p
 rload vout 0 1T

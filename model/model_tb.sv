@@ -20,6 +20,10 @@ module model_tb;
   sequencer sequencer (.*);
   alkis_model model (.*);
 
+  // CD1 and CD2 auto-zero on the shifters of trk[1] and dz, as in the front end
+  assign az1 = trk[1];
+  assign az2 = dz;
+
   // clocks
   initial begin
     #(FIRST_PHI1);

@@ -1,9 +1,10 @@
 // Four-phase sequencer of the front end. It decodes the two non-overlapping
-// clocks into the phases T1 to T4 and gives every switch control at vddl level.
-// The phase is told apart by two toggles, one on each clock's rising edge, and
-// a run flag that rises on the first phi1 edge after reset. Until then every
-// output holds the safe state: CD1 in reset, CD2 in auto-zero with det on it,
-// exc low and the DSE in auto-zero, so the first T1 is a valid transfer.
+// clocks into the phases T1 to T4 and gives every switch control at vddl level,
+// one output for each level shifter. The phase is told apart by two toggles, one
+// on each clock's rising edge, and a run flag that rises on the first phi1 edge
+// after reset. Until then every output holds the safe state: CD1 in reset, CD2 in
+// auto-zero with det on it, exc low and the DSE in auto-zero, so the first T1 is a
+// valid transfer.
 `timescale 1ns / 1ps
 
 module sequencer (
@@ -12,12 +13,10 @@ module sequencer (
     input  logic       rst_n,
     output logic       fb1,    // CD1 unity-gain switch, reset and auto-zero
     output logic       fb2,    // CD2 unity-gain switch
-    output logic       az1,    // CD1 Cf output plate on agnd
-    output logic       az2,    // CD2 Cf output plate on agnd
     output logic       sn,     // det on CD1 (high) or on CD2 (low)
     output logic       eh,     // exc on the REF buffer (high) or on vss (low)
-    output logic       dz,     // DSE auto-zero, output switch open
-    output logic [3:0] trk,    // DSE tracking in phase T1..T4
+    output logic       dz,     // DSE auto-zero, output switch open; CD2 auto-zero
+    output logic [3:0] trk,    // DSE tracking in phase T1..T4; trk[1] is CD1 auto-zero
     output logic       sel,    // DSE bank A samples (high) or bank B
     output logic       tra,    // DSE bank A on the summing node
     output logic       trb,    // DSE bank B on the summing node
@@ -31,21 +30,22 @@ module sequencer (
   // phi1 edge: frame toggle and run flag
   // The frame toggle takes its next value from half, which has toggled once since the
   // last phi1 edge, rather than from its own output, which would change just after
-  // the edge that samples it.
+  // the edge that samples it. The run flag takes rst_n, which is high at any edge
+  // outside reset, so it needs no tie cell.
   always_ff @(posedge phi1 or negedge rst_n) begin
     if (!rst_n) begin
       running <= 1'b0;
       frame   <= 1'b0;
     end else begin
-      running <= 1'b1;
+      running <= rst_n;
       frame   <= ~half;
     end
   end
 
-  // phi2 edge: half toggle, only once running
+  // phi2 edge: half follows frame, which holds it at 0 until running
   always_ff @(posedge phi2 or negedge rst_n) begin
     if (!rst_n) half <= 1'b0;
-    else if (running) half <= ~half;
+    else half <= frame;
   end
 
   // phase decode
@@ -58,8 +58,6 @@ module sequencer (
   // detectors and excitation
   assign fb1 = first_half | ~running;
   assign fb2 = ~first_half;
-  assign az1 = t2;
-  assign az2 = t4 | ~running;
   assign sn  = t2 | t3;
   assign eh  = first_half;
 

@@ -1,35 +1,35 @@
 * ALKIS front end
 .subckt alkis_frontend vdd vddl vss vref phi1 phi2 rst_n exc det agnd vout
-xseq vddl vss phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
+xseq vddl vss phi1 phi2 rst_n fb1 fb2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
 + smpa1 smpa2 smpa3 smpa4 smpb1 smpb2 smpb3 smpb4 sequencer
 
 * critical group: slow fall from the edge
-xlfb1 vddl vdd vss fb1 gfb1 nfb1 level_shifter_critical
-xlfb2 vddl vdd vss fb2 gfb2 nfb2 level_shifter_critical
-xldz vddl vdd vss dz gdz ndz level_shifter_critical
+xlfb1 vddl vdd vss fb1 gfb1 level_shifter_critical_single
+xlfb2 vddl vdd vss fb2 gfb2 level_shifter_critical_single
+xldz vddl vdd vss dz gdz level_shifter_critical_single
 xlout vddl vdd vss sn gout goutb level_shifter_critical
-xlsa1 vddl vdd vss smpa1 gsa1 nsa1 level_shifter_critical
-xlsa2 vddl vdd vss smpa2 gsa2 nsa2 level_shifter_critical
-xlsa3 vddl vdd vss smpa3 gsa3 nsa3 level_shifter_critical
-xlsa4 vddl vdd vss smpa4 gsa4 nsa4 level_shifter_critical
-xlsb1 vddl vdd vss smpb1 gsb1 nsb1 level_shifter_critical
-xlsb2 vddl vdd vss smpb2 gsb2 nsb2 level_shifter_critical
-xlsb3 vddl vdd vss smpb3 gsb3 nsb3 level_shifter_critical
-xlsb4 vddl vdd vss smpb4 gsb4 nsb4 level_shifter_critical
+xlsa1 vddl vdd vss smpa1 gsa1 level_shifter_critical_single
+xlsa2 vddl vdd vss smpa2 gsa2 level_shifter_critical_single
+xlsa3 vddl vdd vss smpa3 gsa3 level_shifter_critical_single
+xlsa4 vddl vdd vss smpa4 gsa4 level_shifter_critical_single
+xlsb1 vddl vdd vss smpb1 gsb1 level_shifter_critical_single
+xlsb2 vddl vdd vss smpb2 gsb2 level_shifter_critical_single
+xlsb3 vddl vdd vss smpb3 gsb3 level_shifter_critical_single
+xlsb4 vddl vdd vss smpb4 gsb4 level_shifter_critical_single
 
 * opening and closing groups
-xlaz1 vddl vdd vss az1 gca1 gco1 level_shifter
-xlaz2 vddl vdd vss az2 gca2 gco2 level_shifter
+* CD1's auto-zero pair shares the shifter of the DSE's T2 tracking switch, and CD2's pair
+* that of the DSE's clear switches, because each pair has the same control.
+xlaz1 vddl vdd vss trk2 gca1 gco1 level_shifter
+xlaz2 vddl vdd vss dz gca2 gco2 level_shifter
 xlsn vddl vdd vss sn gsn1 gsn2 level_shifter
 xleh vddl vdd vss eh geh gel level_shifter
-xlcf vddl vdd vss dz gcfz gcfo level_shifter
-xlt1 vddl vdd vss trk1 gt1 nt1 level_shifter
-xlt2 vddl vdd vss trk2 gt2 nt2 level_shifter
-xlt3 vddl vdd vss trk3 gt3 nt3 level_shifter
-xlt4 vddl vdd vss trk4 gt4 nt4 level_shifter
+xlt1 vddl vdd vss trk1 gt1 level_shifter_single
+xlt3 vddl vdd vss trk3 gt3 level_shifter_single
+xlt4 vddl vdd vss trk4 gt4 level_shifter_single
 xlsel vddl vdd vss sel gsela gselb level_shifter
-xltra vddl vdd vss tra gtra ntra level_shifter
-xltrb vddl vdd vss trb gtrb ntrb level_shifter
+xltra vddl vdd vss tra gtra level_shifter_single
+xltrb vddl vdd vss trb gtrb level_shifter_single
 
 * bias and buffers
 * The DSE kicks its ground with up to 0.5 pC at the start of each phase, and the
@@ -47,7 +47,7 @@ xdeccd agcd vss decoupling_agcd
 xexc vss ref exc geh gel excitation
 * the drawn core: both detectors and the feedback pair, each output joined to its feedback side
 xcore vdd vss agcd det ib1 ib2 gfb1 gca1 gco1 gsn1 gfb2 gca2 gco2 gsn2 out1 out1 out2 out2 cfa1 cfa2 alkis_core
-xdse vdd vss agnd out1 out2 vout dao dao ib3 gdz gout goutb gcfz gcfo gt1 gt2 gt3 gt4 gsela gselb gtra gtrb
+xdse vdd vss agnd out1 out2 vout dao dao ib3 gdz gout goutb gca2 gco2 gt1 gca1 gt3 gt4 gsela gselb gtra gtrb
 + gsa1 gsa2 gsa3 gsa4 gsb1 gsb2 gsb3 gsb4 dse
 
 * wire loads

@@ -22,6 +22,11 @@ module sequencer_tb;
   sequencer dut (.*);
   alkis_model model (.*);
 
+  // The front end drives CD1's auto-zero switches from the shifter of trk[1] and CD2's
+  // from that of dz, so the model takes its az1 and az2 from those outputs.
+  assign az1 = trk[1];
+  assign az2 = dz;
+
   int failures = 0;
   int vout_checks = 0;
   int phase_checks = 0;

@@ -125,6 +125,25 @@ class GateTiming(unittest.TestCase):
         self.assertAlmostEqual(figures.gate_timing(self.values(10, 30))["group_gap_ns"], -2.0, places=6)
         self.assertAlmostEqual(figures.gate_timing(self.values(30, 10))["group_gap_ns"], -2.0, places=6)
 
+    def test_fourth_window_from_the_last_opening_to_the_first_closing(self):
+        # opening off at 31 and 33 ns, closing from 44 and 45 ns
+        self.assertAlmostEqual(figures.gate_timing(self.values(10, 12))["fourth_window_ns"], 11.0, places=6)
+
+    def test_fourth_window_takes_the_latest_opening_and_earliest_closing_in_either_order(self):
+        ns = 1e-9
+        values = self.values(10, 12)
+        values["t_open_gca1_off"], values["t_open_geh_off"] = values["t_open_geh_off"], values["t_open_gca1_off"]
+        values["t_close_gco1_start"], values["t_close_gel_start"] = values["t_close_gel_start"], values["t_close_gco1_start"]
+        self.assertAlmostEqual(figures.gate_timing(values)["fourth_window_ns"], 11.0, places=6)
+        values["t_close_gel_start"] = figures.TIMING_EDGE + 60 * ns
+        self.assertAlmostEqual(figures.gate_timing(values)["fourth_window_ns"], 12.0, places=6)
+
+    def test_fourth_window_is_negative_when_closing_starts_before_opening_ends(self):
+        ns = 1e-9
+        values = self.values(10, 12)
+        values["t_close_gco1_start"] = figures.TIMING_EDGE + 30 * ns
+        self.assertAlmostEqual(figures.gate_timing(values)["fourth_window_ns"], -3.0, places=6)
+
     def test_missing_group_fails(self):
         values = {name: value for name, value in self.values(10, 12).items() if not name.startswith("t_open_")}
         with self.assertRaises(FigureError):

@@ -4,178 +4,203 @@ K {}
 V {}
 S {}
 E {}
-T {level shifter, opening and closing group} -200 -420 0 0 0.4 0.4 {}
-T {opens about 30 ns and closes about 45 ns after the edge} -200 -380 0 0 0.25 0.25 {}
-T {x1 runs on vddl} -190 190 0 0 0.2 0.2 {}
-T {complement on vddl} -80 150 0 0 0.2 0.2 {}
-T {weak latch} 110 -250 0 0 0.2 0.2 {}
-T {beats the latch at 1.08 V} -20 20 0 0 0.2 0.2 {}
-T {out follows in} 380 -340 0 0 0.25 0.25 {}
-T {opening delay, 19 kohm} 450 -260 0 0 0.2 0.2 {}
-T {closing delay, 36 kohm} 450 -40 0 0 0.2 0.2 {}
-T {1 pF sets both delays} 510 -100 0 0 0.2 0.2 {}
-T {small, to limit crowbar current} 660 -40 0 0 0.2 0.2 {}
-T {outb follows the complement} 920 -340 0 0 0.25 0.25 {}
-T {opening delay, 19 kohm} 990 -260 0 0 0.2 0.2 {}
-T {closing delay, 36 kohm} 990 -40 0 0 0.2 0.2 {}
-N -200 -40 -140 -40 {}
-N -140 -40 -140 130 {}
-N -140 -40 40 -40 {}
-N -140 130 -80 130 {}
-N -100 -280 60 -280 {}
-N -100 60 80 60 {}
-N 0 130 120 130 {}
-N 60 -280 80 -280 {}
-N 60 -200 60 -280 {}
-N 80 -280 220 -280 {}
-N 80 -230 80 -280 {}
-N 80 -200 60 -200 {}
-N 80 -170 80 -150 {}
-N 80 -150 80 -140 {}
-N 80 -140 0 -140 {}
-N 80 -140 80 -110 {}
-N 80 -110 80 -70 {}
-N 80 -40 100 -40 {}
-N 80 -10 80 60 {}
-N 80 60 100 60 {}
-N 100 -40 100 60 {}
-N 100 60 200 60 {}
-N 120 -200 140 -200 {}
-N 120 130 280 130 {}
-N 140 -200 140 -130 {}
-N 140 -130 220 -130 {}
-N 160 -200 160 -110 {}
-N 160 -110 80 -110 {}
-N 180 -200 160 -200 {}
-N 200 -40 200 60 {}
-N 200 60 220 60 {}
-N 220 -280 240 -280 {}
-N 220 -230 220 -280 {}
-N 220 -200 240 -200 {}
-N 220 -170 220 -150 {}
-N 220 -150 220 -130 {}
-N 220 -130 220 -70 {}
-N 220 -130 320 -130 {}
-N 220 -40 200 -40 {}
-N 220 -10 220 60 {}
-N 220 60 320 60 {}
-N 240 -280 420 -280 {}
-N 240 -200 240 -280 {}
-N 280 -40 260 -40 {}
-N 280 130 280 -40 {}
-N 320 -130 380 -130 {}
-N 320 -70 320 60 {}
-N 320 60 420 60 {}
-N 380 -190 380 -130 {}
-N 380 -130 380 -110 {}
-N 420 -280 440 -280 {}
-N 420 -190 440 -190 {}
-N 420 -160 420 -150 {}
-N 420 -150 420 -140 {}
-N 420 -150 450 -150 {}
-N 420 -110 440 -110 {}
-N 420 -20 420 60 {}
-N 420 60 440 60 {}
-N 440 -280 640 -280 {}
-N 440 -190 440 -280 {}
-N 440 -110 440 60 {}
-N 440 60 480 60 {}
-N 450 -150 480 -150 {}
-N 480 -150 600 -150 {}
-N 480 -90 480 60 {}
-N 480 60 640 60 {}
-N 600 -190 600 -150 {}
-N 600 -150 600 -110 {}
-N 640 -280 660 -280 {}
-N 640 -220 640 -280 {}
-N 640 -190 660 -190 {}
-N 640 -160 640 -150 {}
-N 640 -150 640 -140 {}
-N 640 -150 720 -150 {}
-N 640 -110 660 -110 {}
-N 640 -80 640 60 {}
-N 640 60 660 60 {}
-N 660 -280 960 -280 {}
-N 660 -190 660 -280 {}
-N 660 -110 660 60 {}
-N 660 60 720 60 {}
-N 720 -150 760 -150 {}
-N 720 -90 720 60 {}
-N 720 60 960 60 {}
-N 880 -130 920 -130 {}
-N 920 -190 920 -130 {}
-N 920 -130 920 -110 {}
-N 960 -280 980 -280 {}
-N 960 -190 980 -190 {}
-N 960 -160 960 -150 {}
-N 960 -150 960 -140 {}
-N 960 -150 990 -150 {}
-N 960 -110 980 -110 {}
-N 960 -20 960 60 {}
-N 960 60 980 60 {}
-N 980 -280 1180 -280 {}
-N 980 -190 980 -280 {}
-N 980 -110 980 60 {}
-N 980 60 1020 60 {}
-N 990 -150 1020 -150 {}
-N 1020 -150 1140 -150 {}
-N 1020 -90 1020 60 {}
-N 1020 60 1180 60 {}
-N 1140 -190 1140 -150 {}
-N 1140 -150 1140 -110 {}
-N 1180 -280 1200 -280 {}
-N 1180 -220 1180 -280 {}
-N 1180 -190 1200 -190 {}
-N 1180 -160 1180 -150 {}
-N 1180 -150 1180 -140 {}
-N 1180 -150 1260 -150 {}
-N 1180 -110 1200 -110 {}
-N 1180 -80 1180 60 {}
-N 1180 60 1200 60 {}
-N 1200 -280 1300 -280 {}
-N 1200 -190 1200 -280 {}
-N 1200 -110 1200 60 {}
-N 1200 60 1260 60 {}
-N 1260 -150 1300 -150 {}
-N 1260 -90 1260 60 {}
-N 1260 60 1300 60 {}
-C {iopin.sym} -200 180 2 0 {name=p1 lab=vddl}
-C {iopin.sym} -100 -280 2 0 {name=p2 lab=vdd}
-C {iopin.sym} -100 60 2 0 {name=p3 lab=vss}
-C {ipin.sym} -200 -40 0 0 {name=p4 lab=in}
-C {opin.sym} 760 -150 0 0 {name=p5 lab=out}
-C {opin.sym} 1300 -150 0 0 {name=p6 lab=outb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -40 130 0 0 {name=x1 VDD=vddl VSS=vss prefix=sg13g2_ }
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 1 {name=M3 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 60 -40 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -200 0 0 {name=M4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 240 -40 0 1 {name=M2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 320 -100 0 0 {name=C9 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 0 -110 0 0 {name=C10 model=cparasitic C=5f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 420 -250 0 0 {name=R1 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -190 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -110 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 420 -50 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 480 -120 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -190 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -110 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 720 -120 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 960 -250 0 0 {name=R3 w=0.5e-6 l=36e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -190 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 940 -110 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 960 -50 0 0 {name=R4 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 1020 -120 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -190 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -110 0 0 {name=M12 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 1260 -120 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
-C {lab_wire.sym} 120 130 0 0 {name=l1 sig_type=std_logic lab=inb}
-C {lab_wire.sym} 80 -150 0 0 {name=l2 sig_type=std_logic lab=xb}
-C {lab_wire.sym} 220 -150 0 0 {name=l3 sig_type=std_logic lab=x}
-C {lab_pin.sym} 0 -80 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {lab_wire.sym} 420 -220 0 1 {name=l5 sig_type=std_logic lab=pa}
-C {lab_wire.sym} 420 -80 0 1 {name=l6 sig_type=std_logic lab=na}
-C {lab_wire.sym} 450 -150 0 0 {name=l7 sig_type=std_logic lab=ya}
-C {lab_wire.sym} 960 -220 0 1 {name=l8 sig_type=std_logic lab=pb}
-C {lab_wire.sym} 960 -80 0 1 {name=l9 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 880 -130 0 0 {name=l10 sig_type=std_logic lab=xb}
-C {lab_wire.sym} 990 -150 0 0 {name=l11 sig_type=std_logic lab=yb}
+T {level shifter, opening and closing group} -300 -620 0 0 0.4 0.4 {}
+T {The output inverter trips near 1 V, so the output opens soon after its delay node starts to rise and closes only once it has nearly fallen.} -300 -580 0 0 0.25 0.25 {}
+T {weak latch} -260 -400 0 0 0.2 0.2 {}
+T {in high pulls xb down} -260 -60 0 0 0.2 0.2 {}
+T {in low pulls x down, gate on vddl} 230 -40 0 0 0.2 0.2 {}
+T {opening delay, 29 kohm} 430 -420 0 0 0.2 0.2 {}
+T {closing delay, 27 kohm} 430 -110 0 0 0.2 0.2 {}
+T {1 pF} 500 -140 0 0 0.2 0.2 {}
+T {strong NMOS, trips near 1 V} 630 -340 0 0 0.2 0.2 {}
+T {opening delay, 29 kohm} 870 -420 0 0 0.2 0.2 {}
+T {closing delay, 27 kohm} 870 -110 0 0 0.2 0.2 {}
+T {1 pF} 940 -140 0 0 0.2 0.2 {}
+T {strong NMOS, trips near 1 V} 1070 -340 0 0 0.2 0.2 {}
+N -200 100 -60 100 {}
+N -200 160 140 160 {}
+N -100 -440 -20 -440 {}
+N -100 200 0 200 {}
+N -80 -150 -80 150 {}
+N -80 -150 0 -150 {}
+N -80 150 780 150 {}
+N -60 -100 -60 100 {}
+N -60 -100 -40 -100 {}
+N -60 100 200 100 {}
+N -20 -440 -20 -340 {}
+N -20 -440 0 -440 {}
+N -20 -340 0 -340 {}
+N 0 -440 0 -370 {}
+N 0 -440 200 -440 {}
+N 0 -310 0 -250 {}
+N 0 -250 0 -180 {}
+N 0 -250 60 -250 {}
+N 0 -180 0 -150 {}
+N 0 -180 30 -180 {}
+N 0 -150 0 -130 {}
+N 0 -100 20 -100 {}
+N 0 -70 0 200 {}
+N 0 200 20 200 {}
+N 20 -100 20 200 {}
+N 20 200 60 200 {}
+N 30 -180 60 -180 {}
+N 40 -340 100 -340 {}
+N 60 -280 60 -250 {}
+N 60 -280 140 -280 {}
+N 60 -180 60 -160 {}
+N 60 -100 60 200 {}
+N 60 200 220 200 {}
+N 100 -340 100 -220 {}
+N 100 -220 200 -220 {}
+N 140 -340 140 -280 {}
+N 140 -340 160 -340 {}
+N 140 -100 140 160 {}
+N 140 -100 160 -100 {}
+N 200 -440 200 -370 {}
+N 200 -440 220 -440 {}
+N 200 -340 220 -340 {}
+N 200 -310 200 -220 {}
+N 200 -220 200 -180 {}
+N 200 -180 200 -130 {}
+N 200 -180 230 -180 {}
+N 200 -100 220 -100 {}
+N 200 -70 200 100 {}
+N 220 -440 220 -340 {}
+N 220 -440 400 -440 {}
+N 220 -100 220 200 {}
+N 220 200 260 200 {}
+N 230 -180 260 -180 {}
+N 260 -180 260 -160 {}
+N 260 -180 340 -180 {}
+N 260 -100 260 200 {}
+N 260 200 400 200 {}
+N 340 -310 340 -220 {}
+N 340 -310 360 -310 {}
+N 340 -220 340 -180 {}
+N 340 -220 360 -220 {}
+N 400 -440 400 -420 {}
+N 400 -440 420 -440 {}
+N 400 -360 400 -350 {}
+N 400 -350 400 -340 {}
+N 400 -310 420 -310 {}
+N 400 -280 400 -265 {}
+N 400 -265 400 -250 {}
+N 400 -265 440 -265 {}
+N 400 -220 420 -220 {}
+N 400 -190 400 -180 {}
+N 400 -180 400 -170 {}
+N 400 -110 400 200 {}
+N 400 200 420 200 {}
+N 420 -440 420 -310 {}
+N 420 -440 600 -440 {}
+N 420 -220 420 200 {}
+N 420 200 480 200 {}
+N 440 -265 480 -265 {}
+N 480 -265 480 -210 {}
+N 480 -265 540 -265 {}
+N 480 -150 480 200 {}
+N 480 200 600 200 {}
+N 540 -300 540 -265 {}
+N 540 -300 560 -300 {}
+N 540 -265 540 -180 {}
+N 540 -180 560 -180 {}
+N 600 -440 600 -330 {}
+N 600 -440 620 -440 {}
+N 600 -300 620 -300 {}
+N 600 -270 600 -240 {}
+N 600 -240 600 -210 {}
+N 600 -240 680 -240 {}
+N 600 -180 620 -180 {}
+N 600 -150 600 200 {}
+N 600 200 620 200 {}
+N 620 -440 620 -300 {}
+N 620 -440 840 -440 {}
+N 620 -180 620 200 {}
+N 620 200 680 200 {}
+N 680 -240 680 -160 {}
+N 680 -240 720 -240 {}
+N 680 -100 680 200 {}
+N 680 200 840 200 {}
+N 780 -310 780 -220 {}
+N 780 -310 800 -310 {}
+N 780 -220 780 150 {}
+N 780 -220 800 -220 {}
+N 840 -440 840 -420 {}
+N 840 -440 860 -440 {}
+N 840 -360 840 -350 {}
+N 840 -350 840 -340 {}
+N 840 -310 860 -310 {}
+N 840 -280 840 -265 {}
+N 840 -265 840 -250 {}
+N 840 -265 880 -265 {}
+N 840 -220 860 -220 {}
+N 840 -190 840 -180 {}
+N 840 -180 840 -170 {}
+N 840 -110 840 200 {}
+N 840 200 860 200 {}
+N 860 -440 860 -310 {}
+N 860 -440 1040 -440 {}
+N 860 -220 860 200 {}
+N 860 200 920 200 {}
+N 880 -265 920 -265 {}
+N 920 -265 920 -210 {}
+N 920 -265 980 -265 {}
+N 920 -150 920 200 {}
+N 920 200 1040 200 {}
+N 980 -300 980 -265 {}
+N 980 -300 1000 -300 {}
+N 980 -265 980 -180 {}
+N 980 -180 1000 -180 {}
+N 1040 -440 1040 -330 {}
+N 1040 -440 1060 -440 {}
+N 1040 -300 1060 -300 {}
+N 1040 -270 1040 -240 {}
+N 1040 -240 1040 -210 {}
+N 1040 -240 1120 -240 {}
+N 1040 -180 1060 -180 {}
+N 1040 -150 1040 200 {}
+N 1040 200 1060 200 {}
+N 1060 -440 1060 -300 {}
+N 1060 -440 1140 -440 {}
+N 1060 -180 1060 200 {}
+N 1060 200 1120 200 {}
+N 1120 -240 1120 -160 {}
+N 1120 -240 1160 -240 {}
+N 1120 -100 1120 200 {}
+N 1120 200 1140 200 {}
+C {iopin.sym} -200 160 2 0 {name=p1 lab=vddl}
+C {iopin.sym} -100 -440 2 0 {name=p2 lab=vdd}
+C {iopin.sym} -100 200 2 0 {name=p3 lab=vss}
+C {ipin.sym} -200 100 0 0 {name=p4 lab=in}
+C {opin.sym} 720 -240 0 0 {name=p5 lab=out}
+C {opin.sym} 1160 -240 0 0 {name=p6 lab=outb}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -340 0 1 {name=M3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=M1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -340 0 0 {name=M4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -100 0 0 {name=M2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 60 -130 0 0 {name=C21 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 260 -130 0 0 {name=C22 model=cparasitic C=5f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 -390 0 0 {name=R1 w=0.5e-6 l=55.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 380 -310 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 380 -220 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 400 -140 0 0 {name=R2 w=0.5e-6 l=51.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 480 -180 0 0 {name=C1 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 580 -300 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 580 -180 0 0 {name=M8 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 -130 0 0 {name=C11 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 -390 0 0 {name=R3 w=0.5e-6 l=55.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 -310 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 820 -220 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 840 -140 0 0 {name=R4 w=0.5e-6 l=51.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 920 -180 0 0 {name=C2 model=cap_cmim w=25.82e-6 l=25.82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 -300 0 0 {name=M11 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 -180 0 0 {name=M12 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1120 -130 0 0 {name=C12 model=cparasitic C=20f spiceprefix=X}
+C {lab_wire.sym} 30 -180 0 0 {name=l1 sig_type=std_logic lab=xb}
+C {lab_wire.sym} 230 -180 0 0 {name=l2 sig_type=std_logic lab=x}
+C {lab_wire.sym} 400 -350 0 0 {name=l3 sig_type=std_logic lab=pa}
+C {lab_wire.sym} 400 -180 0 0 {name=l4 sig_type=std_logic lab=na}
+C {lab_wire.sym} 440 -265 0 0 {name=l5 sig_type=std_logic lab=ya}
+C {lab_wire.sym} 840 -350 0 0 {name=l6 sig_type=std_logic lab=pb}
+C {lab_wire.sym} 840 -180 0 0 {name=l7 sig_type=std_logic lab=nb}
+C {lab_wire.sym} 880 -265 0 0 {name=l8 sig_type=std_logic lab=yb}

@@ -10,7 +10,7 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
                                  ║ Cx 0..2 pF      ┌─► SN1 ─► CD1 ─► out1 ─► DSE ─► vout
                                 det ══ Cp2 150 pF ─┤                         ▲
                                                    └─► SN2 ─► CD2 ─► out2 ───┘
- phi1, phi2, rst_n (1.2 V) ─► sequencer (sg13g2_stdcell) ─► 24 level shifters (1.2 V to vdd) ─► switch gates
+ phi1, phi2, rst_n (1.2 V) ─► sequencer (sg13g2_stdcell) ─► 22 level shifters (1.2 V to vdd) ─► switch gates
  bias (beta multiplier on rppd, with start-up) ─► CD1, CD2, DSE, REF and both AGND buffers
 ```
 
@@ -113,7 +113,7 @@ A frame is one period of the 250 kHz two-phase clock, four phases of 1 us. CD1 g
 
 The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result is therefore on vout from T2 of the next frame to the end of the T1 after it. The row `vout_hold` holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 3 and 4, one result from each bank.
 
-Switch events at a phase boundary come in three groups. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch are driven by `level_shifter_critical`, which starts to fall at the clock edge with a slope of about 13 ns and is off by 11 ns at typical. Every other switch is driven by `level_shifter`, which opens about 25 ns and closes about 43 ns after the edge. `convert` prints these times at the T2 to T3 edge of frame 3, and the row `group_gap` holds the least gap between groups at 3 ns or more.
+Switch events at a phase boundary come in three groups. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch are driven by the critical shifters, which start to fall at the clock edge with a controlled slope of about 15 ns and are off by about 13 ns at typical. Every other switch is driven by an opening and closing shifter, which opens about 22 ns and closes about 47 ns after the edge. Between the last opening gate and the first closing gate we keep at least 15 ns at every corner, so that the electrode switches of the eight-electrode channel can later open and close in between as a fourth group. Every closing gate is on by 60 ns. `convert` prints these times at the T2 to T3 edge of frame 3, with the free time as `fourth_window_ns`, and the row `group_gap` holds the least gap between groups at 3 ns or more.
 
 After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground, until the first phi1 edge, so the first T1 is a valid transfer. The row `powerup` ramps vdd before vddl, releases `rst_n` late and holds the first full result within 0.1 % of full scale of the fourth.
 
@@ -124,8 +124,10 @@ After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low
 | `ota_miller` | xschem | vdd vss inp inn out ibias cz | two-stage Miller op-amp, PMOS input, nulling resistor, extra Miller capacitance while cz is high |
 | `ota_buffer` | xschem | vdd vss in out ibias | unity-gain buffer for REF and both grounds, stable from no load to 170 pF |
 | `bias` | xschem | vdd vss iout1 .. iout6 | beta multiplier on rppd with start-up, cascoded sinks of 10, 10, 3, 10, 2.5 and 2.5 uA |
-| `level_shifter` | xschem | vddl vdd vss in out outb | cross-coupled shifter with the opening and closing delays |
+| `level_shifter` | xschem | vddl vdd vss in out outb | cross-coupled shifter with the opening and closing delays, for a pair of switches that must never both conduct |
+| `level_shifter_single` | xschem | vddl vdd vss in out | the same with one output |
 | `level_shifter_critical` | xschem | vddl vdd vss in out outb | cross-coupled shifter with the slow fall of the critical group |
+| `level_shifter_critical_single` | xschem | vddl vdd vss in out | the same with one output |
 | `cf_pair` | xschem | a1 b1 a2 b2 vss | two 16 pF feedback capacitors, eight 2 pF units each in a common-centroid 4 x 4 array inside a ring of dummies |
 | `alkis_core` | xschem, drawn | see below | both detectors (ota_miller, CDS switches, cz gates) and cf_pair |
 | `excitation` | SPICE | vss ref exc eh el | S_EH and S_EL |
@@ -134,7 +136,22 @@ After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low
 | `sequencer` | SystemVerilog | phi1 phi2 rst_n (switch controls) | four-phase decode and the safe state |
 | `alkis_frontend` | SPICE | vdd vddl vss vref phi1 phi2 rst_n exc det agnd vout | the whole front end |
 
-The core brings each op-amp's output out twice (out1 and outf1, out2 and outf2), joined one level up, and each Cf top plate (cfa1, cfa2), so that `loop` can break each of the eight detector loops at the op-amp output with Tian's double injection on the extracted netlist. The DSE does the same with ao and aof. The plan had one level-shifter cell and one ground buffer. The critical group needs a driver that starts at the edge, which the opening and closing driver can't give, so it has a cell of its own. The detectors got a ground of their own because the DSE's switched charge on a shared ground spoilt their settling (see `doc/failures/shared-analog-ground.md`).
+The core brings each op-amp's output out twice (out1 and outf1, out2 and outf2), joined one level up, and each Cf top plate (cfa1, cfa2), so that `loop` can break each of the eight detector loops at the op-amp output with Tian's double injection on the extracted netlist. The DSE does the same with ao and aof. The plan had one level-shifter cell and one ground buffer. The critical group needs a driver that starts at the edge, which the opening and closing driver can't give, so it has cells of its own. The detectors got a ground of their own because the DSE's switched charge on a shared ground spoilt their settling (see `doc/failures/shared-analog-ground.md`).
+
+### Level shifters
+
+Each shifter is a cross-coupled latch on vdd behind one output of the sequencer. Its delays are kit resistors charging MIM capacitors, and at the slow and fast corners both move by 10 % the same way, so a plain RC delay spreads by about 1.5 to 1. We therefore end each long delay where its node crosses a threshold near one rail, which moves the other way. In the opening and closing cells a delay inverter with a resistor in each source charges 1 pF slowly in both directions, and the output inverter, with a strong NMOS, trips near 1 V. The output opens soon after that node starts to rise and closes only once it has nearly fallen. In the critical cells the latch node that rises for closing does so through 173 or 182 kohm onto 0.15 pF and falls at once, an inverter that trips near 2 V reads it, and it drives an output stage whose pull-down has 28 kohm in its source onto 0.15 pF, which makes the controlled fall.
+
+| cell | instances | MOSFETs each | drives |
+|---|---|---|---|
+| `level_shifter` | 5 | 12 | CA1 and CO1 with the DSE's T2 tracking switch, CA2 and CO2 with the DSE's CFZ and CFO, SN1 and SN2, S_EH and S_EL, the bank selects |
+| `level_shifter_single` | 5 | 8 | the DSE's T1, T3 and T4 tracking switches and both bank transfer switches |
+| `level_shifter_critical` | 1 | 12 and 2 on vddl | the DSE output switch and its dummy |
+| `level_shifter_critical_single` | 11 | 8 and 2 on vddl | fb1, fb2, the DSE auto-zero and the eight sampling switches |
+
+The sequencer gives each shifter one control. CD1's auto-zero pair and the DSE's T2 tracking switch have the same control, and so have CD2's auto-zero pair and the DSE's auto-zero, so each of those shares one shifter. The front end holds 635 MOSFETs: 236 in the sequencer, 224 in the shifters and 175 in the analog blocks.
+
+In the opening and closing cells the NMOS that pulls x down has its gate on vddl and its source on the control, so no inverter on vddl is needed. It only discharges a few fF, so the kick into the sequencer's output stays small. Its pull-ups are 0.5 um by 2 um, because at ss_cold a sequencer output with a series pull-down lifts that source (`doc/failures/level-shifter-latch-ss-cold.md`). The critical cells keep an inverter on vddl, because their x node holds 0.15 pF that must fall at the edge. The outputs of the opening and closing cells take 4 to 5 ns to switch. A second inverter made them switch in under 1 ns and left more margin, but it cost the simulator more time steps than the removed devices saved (`doc/failures/level-shifter-sharp-edges.md`).
 
 ### The drawn core
 
@@ -171,7 +188,7 @@ The logic bench (`tb/sequencer_tb.sv`) drives the sequencer with the 250 kHz clo
 | a bank's transfer switch and its sampling switches, outside auto-zero | slots 3 and 4 tie the summing node to agnd |
 | a tracking switch, the select of a bank and that bank's transfer switch | a detector output is shorted onto the summing node or agnd |
 
-The first five pairs hang on the two outputs of one level shifter, so in the logic they can only both conduct while their control is unknown, and the bench counts that as a failure. fb and az of one detector are no pair, because both on is the auto-zero. The safe state has both banks on the summing node and every sampling switch closed, which is harmless only because dz holds the summing node on agnd, hence the auto-zero exceptions.
+The first five pairs hang on the two outputs of one level shifter, so in the logic they can only both conduct while their control is unknown, and the bench counts that as a failure. The sequencer has no az1 and az2 outputs of its own, so the bench feeds the model's az1 and az2 from trk[1] and dz, as the front end wires them. fb and az of one detector are no pair, because both on is the auto-zero. The safe state has both banks on the summing node and every sampling switch closed, which is harmless only because dz holds the summing node on agnd, hence the auto-zero exceptions.
 
 The reset test (`tb/reset_test.sv`) starts eleven copies of the sequencer with every register unknown and asserts rst_n with the clocks stopped low, stopped in T1 and in T3, mid-phase, on clock edges, as a 2 ns pulse, after frames from unknown and twice in a row. Any output that is unknown from 5 ns after the assertion to the end of the case is counted. The gate-level runs use a copy of the kit's cell models without their `ifnone` paths, which Icarus can't read (`doc/failures/icarus-ifnone-cell-models.md`). Icarus runs no timing checks, so a release of rst_n on a phi1 edge (a recovery violation in silicon) shows here as a clean 0 or 1.
 
