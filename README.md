@@ -149,7 +149,7 @@ Each shifter is a cross-coupled latch on vdd behind one output of the sequencer.
 | `level_shifter_critical` | 1 | 12 and 2 on vddl | the DSE output switch and its dummy |
 | `level_shifter_critical_single` | 11 | 8 and 2 on vddl | fb1, fb2, the DSE auto-zero and the eight sampling switches |
 
-The sequencer gives each shifter one control. CD1's auto-zero pair and the DSE's T2 tracking switch have the same control, and so have CD2's auto-zero pair and the DSE's auto-zero, so each of those shares one shifter. The front end holds 635 MOSFETs: 236 in the sequencer, 224 in the shifters and 175 in the analog blocks.
+The sequencer gives each shifter one control. CD1's auto-zero pair and the DSE's T2 tracking switch have the same control, and so have CD2's auto-zero pair and the DSE's auto-zero, so each of those shares one shifter. The front end holds 635 MOSFETs: 236 in the sequencer, 224 in the shifters and 175 in the analog blocks. The margins are small at the two outer corners. The opening delays still spread by about 2 to 1 between ss_cold and ff_hot, so at ff_hot the opening group starts only 3.65 ns after the critical group is off (`group_gap` asks for 3 ns), while at ss_cold 17.0 ns stay free for a fourth group and the last closing gate is on at 58.9 ns (`convert` on commit abd2250, T2 to T3 edge of frame 3).
 
 In the opening and closing cells the NMOS that pulls x down has its gate on vddl and its source on the control, so no inverter on vddl is needed. It only discharges a few fF, so the kick into the sequencer's output stays small. Its pull-ups are 0.5 um by 2 um, because at ss_cold a sequencer output with a series pull-down lifts that source (`doc/failures/level-shifter-latch-ss-cold.md`). The critical cells keep an inverter on vddl, because their x node holds 0.15 pF that must fall at the edge. The outputs of the opening and closing cells take 4 to 5 ns to switch. A second inverter made them switch in under 1 ns and left more margin, but it cost the simulator more time steps than the removed devices saved (`doc/failures/level-shifter-sharp-edges.md`).
 

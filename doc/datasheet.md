@@ -48,13 +48,13 @@ Frame n is sampled into one of two banks of DSE capacitors, the banks taking alt
 
 After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero, so the first T1 is a valid transfer. The result of frame 2, the first whole frame after the first phi1 edge, is within 0.1 % of full scale of the settled result (row `powerup`). The benches read the results of frames 2 and 3, one from each bank, on vout at the end of T3 of frames 3 and 4.
 
-Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. The `convert` bench of the run below times them at the T2 to T3 edge of frame 3, on the extracted core:
+Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. Between the last opening gate and the first closing gate at least 15 ns stay free for the electrode switches of a later eight-electrode channel, and every closing gate is on by 60 ns. `signoff sim signoff/alkis.toml convert --corner CORNER` on commit abd2250 times them at the T2 to T3 edge of frame 3, on the extracted core:
 
-| corner | critical group starts (ns) | critical group off (ns) | opening group starts (ns) | closing group starts (ns) | least gap (ns) |
-|---|---|---|---|---|---|
-| tt | 6.4 | 14.2 | 23.2 | 43.6 | 8.95 |
-| ss_cold | 8.7 | 17.1 | 31.0 | 54.7 | 13.92 |
-| ff_hot | 5.5 | 12.7 | 18.1 | 35.3 | 5.41 |
+| corner | critical group starts (ns) | critical group off (ns) | opening group starts (ns) | opening group off (ns) | closing group starts (ns) | closing group on (ns) | least gap (ns) | free for a fourth group (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.63 | 13.43 | 21.89 | 26.54 | 47.20 | 52.88 | 8.46 | 20.66 |
+| ss_cold | 7.79 | 16.13 | 32.00 | 36.73 | 53.72 | 58.92 | 15.87 | 16.99 |
+| ff_hot | 4.73 | 11.96 | 15.61 | 20.20 | 41.53 | 48.15 | 3.65 | 21.33 |
 
 The row `group_gap` holds the least gap at 3 ns or more.
 
