@@ -3,13 +3,13 @@ ALKIS baseline: vout - agnd at Cx = 0 from rst_n, both DSE banks
 .include stimulus.spice
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd)
-tran 20n 16u 0 20n
+tran 20n 12u 0 20n
 let vdiff = v(vout) - v(agnd)
+meas tran vout0_a find vdiff at=7.99u
 meas tran vout0_b find vdiff at=11.99u
-meas tran vout0_a find vdiff at=15.99u
 .endc
 .end

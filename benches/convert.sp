@@ -1,22 +1,22 @@
-ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, four frames each
+ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, the results of frames 1 and 2
 * reltol 1e-4: cutting it to 1e-5 moved vout at 2 pF by 0.7 uV, and 1e-3 stops on
 * 'timestep too small' at a clock edge.
 .include frontend.spice
 .include stimulus.spice
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) v(vdd) v(cref) v(cref_lo) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh) v(xdut.gt2)
 + v(xdut.gco1) v(xdut.gfb2) v(xdut.gel) v(xdut.gt3) v(xdut.agcd)
-tran 20n 16u 0 20n
+tran 20n 12u 0 20n
 let cref16_across = v(cref) - v(cref_lo)
 meas tran cref16_vs find v(cref_lo) at=0.9u
 meas tran cref16_vc find cref16_across at=0.9u
 let vdiff = v(vout) - v(agnd)
+meas tran vout0_a find vdiff at=7.99u
 meas tran vout0_b find vdiff at=11.99u
-meas tran vout0_a find vdiff at=15.99u
 
 * switch gates at the T2 to T3 boundary of frame 3, the phi2 edge at 11 us
 let edge = 11u
@@ -36,12 +36,14 @@ foreach gate gco1 gfb2 gel gt3
   meas tran t_close_{$gate}_on when v(xdut.{$gate})=$&fall_start rise=1 from=$&edge
 end
 
+* This run goes on to 14 us for the hold of the result of frame 2. The result of frame 1
+* follows the safe state's zero, and vout is still settling from that step at the end of T2.
 alterparam cx=2p
 reset
-tran 20n 16u 0 20n
+tran 20n 14u 0 20n
 let vdiff = v(vout) - v(agnd)
+meas tran vout2_a find vdiff at=7.99u
 meas tran vout2_b find vdiff at=11.99u
-meas tran vout2_a find vdiff at=15.99u
 
 * detectors' ground at the end of each auto-zero and of the next transfer, frame 3
 meas tran agnd_az2 find v(xdut.agcd) at=8.99u

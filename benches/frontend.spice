@@ -21,6 +21,20 @@
 * the bias core's started state, which the startup bench shows a slow ramp reaches
 .nodeset v(xdut.xbias.vn)=0.714 v(xdut.xbias.vc)=1.533 v(xdut.xbias.vp)=2.268
 
+* the signal path at the analog ground
+* Without these, gmin and source stepping fail at ss_cold and the operating point comes from
+* the transient fallback, which takes about 90 s. With them, gmin stepping converges there in
+* about 18 s, and vout at the ends of T3 of frames 1 to 5, at 0 and 2 pF, read the same within
+* 0.1 uV. At tt and ff_hot they change the operating point's Newton iterations by 1 and 2.
+.nodeset v(agnd)={vref} v(xdut.agcd)={vref} v(xdut.ref)={vref} v(det)={vref} v(vout)={vref}
+.nodeset v(xdut.out1)={vref} v(xdut.out2)={vref} v(xdut.cfa1)={vref} v(xdut.cfa2)={vref}
+.nodeset v(xdut.dao)={vref} v(xdut.xdse.ai)={vref} v(xdut.xdse.sum)={vref} v(xdut.xdse.cfr)={vref}
+.nodeset v(xdut.xdse.t1)={vref} v(xdut.xdse.t2)={vref} v(xdut.xdse.t3)={vref} v(xdut.xdse.t4)={vref}
+.nodeset v(xdut.xdse.pa1a)={vref} v(xdut.xdse.pa2a)={vref} v(xdut.xdse.pa3a)={vref} v(xdut.xdse.pa4a)={vref}
+.nodeset v(xdut.xdse.pb1a)={vref} v(xdut.xdse.pb2a)={vref} v(xdut.xdse.pb3a)={vref} v(xdut.xdse.pb4a)={vref}
+.nodeset v(xdut.xdse.pa1b)={vref} v(xdut.xdse.pa2b)={vref} v(xdut.xdse.pa3b)={vref} v(xdut.xdse.pa4b)={vref}
+.nodeset v(xdut.xdse.pb1b)={vref} v(xdut.xdse.pb2b)={vref} v(xdut.xdse.pb3b)={vref} v(xdut.xdse.pb4b)={vref}
+
 xdut vdd vddl 0 vref phi1 phi2 rst_n exc det agnd vout alkis_frontend
 xel exc dete electrodes cx={cx}
 * det current, read by the power-up bench

@@ -4,7 +4,7 @@ ALKIS power: all supplies over frames 2 to 4 at Cx = 1 pF
 .param cx=1p
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(vdd) v(vddl) v(vref_s) i(vdd) i(vddl) i(vrefsrc)

@@ -18,7 +18,7 @@ vrst rst_s 0 pwl(0 0 14u 0 14.005u {vddl})
 rrst rst_s rst_n 50
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) @n.xdut.xexc.xeh.nsg13_hv_nmos[ids] i(vdet)

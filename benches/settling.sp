@@ -4,7 +4,7 @@ ALKIS settling: detector outputs at the end of each phase of frame 3, 1 us phase
 .param cx=2p
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(xdut.out1) v(xdut.out2)

@@ -1,7 +1,8 @@
 ALKIS tenframes: vout at Cx = 2 pF at the end of T3 of frames 2 to 10, from rst_n
 * The run that covers the operating point: every full-circuit bench starts from the operating
-* point that ngspice finds, through its transient fallback where gmin and source stepping fail,
-* and reads frames 3 and 4. If that start left anything unsettled, the later frames would differ.
+* point that ngspice finds from the nodesets of frontend.spice, and reads frames 2 and 3, which
+* carry the results of frames 1 and 2. If that start left anything unsettled, the later frames
+* would differ.
 .include frontend.spice
 .include stimulus.spice
 .param cx=2p

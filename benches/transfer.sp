@@ -3,7 +3,7 @@ ALKIS transfer: vout at Cx = 0, 0.5, 1, 1.5 and 2 pF from rst_n, both DSE banks
 .include stimulus.spice
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) v(cref) v(cref_lo)
@@ -11,10 +11,10 @@ let step = 0
 foreach value 0 0.5p 1p 1.5p 2p
   alterparam cx=$value
   reset
-  tran 20n 16u 0 20n
+  tran 20n 12u 0 20n
   let vdiff = v(vout) - v(agnd)
+  meas tran vstep{$&step}_a find vdiff at=7.99u
   meas tran vstep{$&step}_b find vdiff at=11.99u
-  meas tran vstep{$&step}_a find vdiff at=15.99u
   let step = step + 1
 end
 let cref16_across = v(cref) - v(cref_lo)

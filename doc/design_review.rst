@@ -25,7 +25,7 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
      - Two banks take alternate frames. The idle bank is transferred in T1, vout is held in T2
        and T3, and an output switch leaves vout on its 10 pF load while the op-amp is
        auto-zeroed in T4.
-     - ``convert`` reads vout at the end of T3 in frames 3 and 4, one reading a bank, holds the
+     - ``convert`` reads vout at the end of T3 in frames 2 and 3, one reading a bank, holds the
        worse to the row, and prints the droop of vout from the end of T2 to the end of T4.
    * - R2
      - Resetting Cf onto agnd dumps Cx times 1 V into agnd while the other detector transfers,
@@ -116,8 +116,8 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
      - Reading only frame 3's result always reads bank A, so a fault or mismatch of bank B is
        never seen.
      - a binding row can't fail
-     - Benches read the ends of T3 in frames 3 and 4, which hold the results of frames 2 (bank
-       B) and 3 (bank A), and keep the worse.
+     - Benches read the ends of T3 in frames 2 and 3, which hold the results of frames 1 (bank
+       A) and 2 (bank B), and keep the worse.
      - ``convert``, ``transfer``, ``baseline`` and ``drift``, and the planted fault
        ``bank_b_sample_open``, which leaves one bank B capacitor off out2.
    * - C2

@@ -2,7 +2,7 @@
 // Each detector follows its own fb, az and sn controls through reset, auto-zero, charge
 // transfer and hold, with the finite-gain, reference-offset, feedback-capacitor and switch
 // charge terms of model/budget.py. The DSE tracks the detector outputs into the bank that
-// its controls pick, transfers the idle bank and drives vout while sn is high.
+// its controls pick, transfers the idle bank and puts its output on vout while drive is high.
 `timescale 1ns / 1ps
 
 module alkis_model (
@@ -13,6 +13,7 @@ module alkis_model (
     input  logic       sn,
     input  logic       eh,
     input  logic       dz,
+    input  logic       drive,
     input  logic [3:0] trk,
     input  logic       sel,
     input  logic       tra,
@@ -187,7 +188,7 @@ module alkis_model (
   // The sequencer is zero-delay logic, so one edge can reach the controls in several delta
   // cycles. We act 1 ns after the first change, once they have all settled, and keep exc from
   // before the edge, because the critical switches open ahead of the excitation switches.
-  always @(fb1 or fb2 or az1 or az2 or sn or eh or dz or trk or sel or tra or trb or smpa or smpb or cx) begin
+  always @(fb1 or fb2 or az1 or az2 or sn or eh or dz or drive or trk or sel or tra or trb or smpa or smpb or cx) begin
     #1 settle();
   end
 
@@ -243,8 +244,8 @@ module alkis_model (
       note_result(bank_b[1], bank_b[2], bank_b[3], bank_b[4]);
     end
 
-    // output switch, closed while sn is high
-    if (sn && !dz) vout = dse_out;
+    // output switch
+    if (drive) vout = dse_out;
 
     exc_before = exc;
     smpa_before = smpa;

@@ -110,7 +110,7 @@ xdet1 vdd 0 agcd inn1 out1 ib1 0 ota_miller
 vin2 inn2 out2 dc 0 ac 1
 xdet2 vdd 0 agcd inn2 out2 ib2 0 ota_miller
 vin3 inn3 out3 dc 0 ac 1
-xdse vdd 0 agnd inn3 out3 ib3 vdd ota_miller
+xdse vdd 0 agnd inn3 out3 ib3 0 ota_miller
 .nodeset v(out1)={vref} v(out2)={vref} v(out3)={vref}
 """ + inline(ROOT / "spice/decoupling.spice")
     control = """
@@ -191,7 +191,7 @@ vddl vddl 0 {{vddl}}
 rphi1 phi1_s phi1 50
 rphi2 phi2_s phi2 50
 rrst rst_s rst_n 50
-xseq vddl 0 phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
+xseq vddl 0 phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz drive trk1 trk2 trk3 trk4 sel tra trb
 + smpa1 smpa2 smpa3 smpa4 smpb1 smpb2 smpb3 smpb4 sequencer
 """
 
@@ -247,7 +247,7 @@ def charges(steps, cf1, cf2):
 
 
 def dse(corner):
-    """The DSE's gain and offset, its inputs held at two levels about the ground for four frames."""
+    """The DSE's gain and offset, its inputs held at two levels about the ground, from rst_n."""
     shifters = inline(ROOT / "spice/alkis_frontend.spice")
     keep = [line for line in shifters.splitlines() if re.match(r"x(ldz|lout|ls[ab]\d|lcf|lt\d|lsel|ltr[ab])\s", line)]
     if len(keep) != 18:
@@ -267,9 +267,8 @@ xdse vdd 0 agnd out1 out2 vout dao dao ib3 gdz gout goutb gcfz gcfo gt1 gt2 gt3 
 cload vout 0 10p
 rload vout 0 1T
 """ + inline(ROOT / "spice/dse.spice") + inline(ROOT / "spice/decoupling.spice")
-    # Both levels are read in frames 2 and 3, as the full-circuit benches read vout. Reading the
-    # second level in frames 4 and 5 of one run moved the gain by 0.024 %, the DSE's offset
-    # still settling by about 30 uV over those frames.
+    # Both levels are read in frames 1 and 2, each in a run of its own from rst_n, as the
+    # full-circuit benches read vout.
     control = """
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd)
@@ -278,10 +277,10 @@ foreach level 0 1
     alterparam level=%g
     reset
   end
-  tran 20n 16u 0 20n
+  tran 20n 12u 0 20n
   let vdiff = v(vout) - v(agnd)
+  meas tran vout_a_$level find vdiff at=7.99u
   meas tran vout_b_$level find vdiff at=11.99u
-  meas tran vout_a_$level find vdiff at=15.99u
 end
 """ % LEVEL_STEP
     values = corner.run("dse", circuit, control)

@@ -8,7 +8,7 @@ module model_tb;
   localparam int MOST_FRAMES = 1000000;
 
   logic phi1 = 0, phi2 = 0, rst_n;
-  logic fb1, fb2, az1, az2, sn, eh, dz, sel, tra, trb;
+  logic fb1, fb2, az1, az2, sn, eh, dz, drive, sel, tra, trb;
   logic [3:0] trk, smpa, smpb;
   real cx, vout;
 

@@ -3,7 +3,8 @@
 // The phase is told apart by two toggles, one on each clock's rising edge, and
 // a run flag that rises on the first phi1 edge after reset. Until then every
 // output holds the safe state: CD1 in reset, CD2 in auto-zero with det on it,
-// exc low and the DSE in auto-zero, so the first T1 is a valid transfer.
+// exc low and the DSE in auto-zero with vout on its output, so the first T1 is a
+// valid transfer and the first result finds vout at agnd.
 `timescale 1ns / 1ps
 
 module sequencer (
@@ -16,7 +17,8 @@ module sequencer (
     output logic       az2,    // CD2 Cf output plate on agnd
     output logic       sn,     // det on CD1 (high) or on CD2 (low)
     output logic       eh,     // exc on the REF buffer (high) or on vss (low)
-    output logic       dz,     // DSE auto-zero, output switch open
+    output logic       dz,     // DSE auto-zero
+    output logic       drive,  // DSE output switch, vout on the op-amp
     output logic [3:0] trk,    // DSE tracking in phase T1..T4
     output logic       sel,    // DSE bank A samples (high) or bank B
     output logic       tra,    // DSE bank A on the summing node
@@ -71,5 +73,10 @@ module sequencer (
   assign trb  = ~running | frame & (first_half | phi2);
   assign smpa = {4{~running}} | {4{frame}} & trk;
   assign smpb = {4{~running}} | {4{~frame}} & trk;
+
+  // The output switch stays closed in the safe state, so the auto-zeroed op-amp holds vout
+  // at agnd. Left open, vout floats at DC, and its first charge through the hold capacitor
+  // kicks agnd while bank A samples out2 in T2.
+  assign drive = sn | ~running;
 
 endmodule

@@ -1,13 +1,13 @@
 * ALKIS front end
 .subckt alkis_frontend vdd vddl vss vref phi1 phi2 rst_n exc det agnd vout
-xseq vddl vss phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
+xseq vddl vss phi1 phi2 rst_n fb1 fb2 az1 az2 sn eh dz drive trk1 trk2 trk3 trk4 sel tra trb
 + smpa1 smpa2 smpa3 smpa4 smpb1 smpb2 smpb3 smpb4 sequencer
 
 * critical group: slow fall from the edge
 xlfb1 vddl vdd vss fb1 gfb1 nfb1 level_shifter_critical
 xlfb2 vddl vdd vss fb2 gfb2 nfb2 level_shifter_critical
 xldz vddl vdd vss dz gdz ndz level_shifter_critical
-xlout vddl vdd vss sn gout goutb level_shifter_critical
+xlout vddl vdd vss drive gout goutb level_shifter_critical
 xlsa1 vddl vdd vss smpa1 gsa1 nsa1 level_shifter_critical
 xlsa2 vddl vdd vss smpa2 gsa2 nsa2 level_shifter_critical
 xlsa3 vddl vdd vss smpa3 gsa3 nsa3 level_shifter_critical

@@ -18,10 +18,10 @@ module reset_case #(
 );
 
   localparam int SETTLE = 5;
-  localparam int WIDTH = 22;
+  localparam int WIDTH = 23;
 
   logic phi1, phi2, rst_n;
-  logic fb1, fb2, az1, az2, sn, eh, dz, sel, tra, trb;
+  logic fb1, fb2, az1, az2, sn, eh, dz, drive, sel, tra, trb;
   logic [3:0] trk, smpa, smpb;
   logic [WIDTH-1:0] outputs;
   logic [WIDTH-1:0] flagged;
@@ -29,10 +29,10 @@ module reset_case #(
 
   sequencer dut (.*);
 
-  assign outputs = {fb1, fb2, az1, az2, sn, eh, dz, trk, sel, tra, trb, smpa, smpb};
+  assign outputs = {fb1, fb2, az1, az2, sn, eh, dz, drive, trk, sel, tra, trb, smpa, smpb};
 
   function automatic string output_name(int bit_index);
-    string names[WIDTH] = '{"fb1", "fb2", "az1", "az2", "sn", "eh", "dz",
+    string names[WIDTH] = '{"fb1", "fb2", "az1", "az2", "sn", "eh", "dz", "drive",
                             "trk[3]", "trk[2]", "trk[1]", "trk[0]", "sel", "tra", "trb",
                             "smpa[3]", "smpa[2]", "smpa[1]", "smpa[0]",
                             "smpb[3]", "smpb[2]", "smpb[1]", "smpb[0]"};

@@ -15,7 +15,7 @@ module sequencer_tb;
   real cx_values[RUNS] = '{0.0, 0.5e-12, 1.0e-12, 1.5e-12, 2.0e-12};
 
   logic phi1, phi2, rst_n;
-  logic fb1, fb2, az1, az2, sn, eh, dz, sel, tra, trb;
+  logic fb1, fb2, az1, az2, sn, eh, dz, drive, sel, tra, trb;
   logic [3:0] trk, smpa, smpb;
   real cx, vout;
 
@@ -31,7 +31,7 @@ module sequencer_tb;
   bit safe_window = 0;
   int run_index;
   int reported_edge[RULES];
-  logic [12:0] safe_reported;
+  logic [13:0] safe_reported;
 
   task automatic fail(string message);
     failures++;
@@ -68,8 +68,9 @@ module sequencer_tb;
     broken[3] = (az2 & ~az2) !== 1'b0;
     // CFZ and CFO: DSE op-amp output shorted to agnd through its feedback plate
     broken[4] = (dz & ~dz) !== 1'b0;
-    // DSE output switch (sn) and auto-zero: the op-amp offset overwrites the held vout
-    broken[5] = (sn & dz) !== 1'b0;
+    // DSE output switch and auto-zero: the op-amp offset overwrites the held vout. Only the
+    // safe state, the one state with both banks on the summing node, holds no result.
+    broken[5] = (drive & dz & ~(tra & trb)) !== 1'b0;
     // both banks on the summing node, which only auto-zero makes harmless
     broken[6] = (tra & trb & ~dz) !== 1'b0;
     // a bank under transfer that samples, which for slots 3 and 4 ties sum to agnd
@@ -125,6 +126,7 @@ module sequencer_tb;
     expect_safe(10, "smpa", smpa, 4'b1111);
     expect_safe(11, "smpb", smpb, 4'b1111);
     if ($isunknown(sel)) expect_safe(12, "sel", sel, 0);
+    expect_safe(13, "drive", drive, 1);
   endtask
 
   // phase table
@@ -133,12 +135,12 @@ module sequencer_tb;
   // T2     auto-zero  hold       CD1     1    output switch closed
   // T3     transfer   reset      CD1     0    output switch closed
   // T4     hold       auto-zero  CD2     0    auto-zero
-  function automatic logic [6:0] phase_controls(int phase);
-    case (phase)  //      fb1   az1   fb2   az2   sn    eh    dz
-      1: return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0};
-      2: return {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0};
-      3: return {1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
-      default: return {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1};
+  function automatic logic [7:0] phase_controls(int phase);
+    case (phase)  //      fb1   az1   fb2   az2   sn    eh    dz    drive
+      1: return {1'b1, 1'b0, 1'b0, 1'b0, 1'b0, 1'b1, 1'b0, 1'b0};
+      2: return {1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b1};
+      3: return {1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0, 1'b1};
+      default: return {1'b0, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b1, 1'b0};
     endcase
   endfunction
 
@@ -153,12 +155,12 @@ module sequencer_tb;
   endfunction
 
   task automatic check_phase(int frame, int phase, logic sampling_bank);
-    logic [6:0] wanted = phase_controls(phase);
-    logic [6:0] seen = {fb1, az1, fb2, az2, sn, eh, dz};
+    logic [7:0] wanted = phase_controls(phase);
+    logic [7:0] seen = {fb1, az1, fb2, az2, sn, eh, dz, drive};
     logic [3:0] wanted_trk = 4'b0001 << (phase - 1);
     phase_checks++;
     if (seen !== wanted)
-      fail($sformatf("frame %0d T%0d: fb1 az1 fb2 az2 sn eh dz = %b, wanted %b",
+      fail($sformatf("frame %0d T%0d: fb1 az1 fb2 az2 sn eh dz drive = %b, wanted %b",
                      frame, phase, seen, wanted));
     if (trk !== wanted_trk)
       fail($sformatf("frame %0d T%0d: trk = %b, wanted %b", frame, phase, trk, wanted_trk));

@@ -111,11 +111,11 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 
 A frame is one period of the 250 kHz two-phase clock, four phases of 1 us. CD1 goes through reset, auto-zero, charge transfer and hold in T1 to T4, and CD2 through charge transfer, hold, reset and auto-zero. The source electrode steps up at T1 for CD2 and down at T3 for CD1, so the two outputs move apart while the switch errors of the pair move together. The DSE samples each detector at the end of its transfer and of its hold, with two banks of four 2 pF capacitors that take alternate frames, and forms vout - agnd = (out1,ct + out1,hold - out2,ct - out2,hold)/4.
 
-The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result is therefore on vout from T2 of the next frame to the end of the T1 after it. The row `vout_hold` holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 3 and 4, one result from each bank.
+The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result is therefore on vout from T2 of the next frame to the end of the T1 after it. The row `vout_hold` holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 2 and 3 (7.99 and 11.99 us from the start of a run), which carry the results of frames 1 and 2, one from each bank.
 
 Switch events at a phase boundary come in three groups. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch are driven by `level_shifter_critical`, which starts to fall at the clock edge with a slope of about 13 ns and is off by 11 ns at typical. Every other switch is driven by `level_shifter`, which opens about 25 ns and closes about 43 ns after the edge. `convert` prints these times at the T2 to T3 edge of frame 3, and the row `group_gap` holds the least gap between groups at 3 ns or more.
 
-After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground, until the first phi1 edge, so the first T1 is a valid transfer. The row `powerup` ramps vdd before vddl, releases `rst_n` late and holds the first full result within 0.1 % of full scale of the fourth.
+After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground and its output switch closed, until the first phi1 edge. The first T1 is then a valid transfer, and vout already sits at agnd when the first result arrives. Left floating, vout had to be charged by about 1 V through the hold capacitor in T2 of frame 1, which kicked agnd while bank A sampled, and the first result read 1.2 % low (`doc/failures/first-result-after-reset.md`). The row `powerup` ramps vdd before vddl, releases `rst_n` late and holds the first full result within 0.1 % of full scale of the fourth.
 
 ### Blocks
 
@@ -166,7 +166,7 @@ The logic bench (`tb/sequencer_tb.sv`) drives the sequencer with the 250 kHz clo
 | SN1 and SN2 (sn) | the two detector inputs joined at det |
 | CA and CO of each detector (az1, az2) | detector output shorted to agcd |
 | CFZ and CFO of the DSE (dz) | DSE op-amp output shorted to agnd |
-| DSE output switch (sn) and DSE auto-zero (dz) | the op-amp offset overwrites the held vout |
+| DSE output switch (drive) and DSE auto-zero (dz), outside the safe state | the op-amp offset overwrites the held vout |
 | tra and trb, outside auto-zero | the two banks share their charge |
 | a bank's transfer switch and its sampling switches, outside auto-zero | slots 3 and 4 tie the summing node to agnd |
 | a tracking switch, the select of a bank and that bank's transfer switch | a detector output is shorted onto the summing node or agnd |

@@ -46,7 +46,7 @@ A frame is one 4 us period of the clock with four 1 us phases. phi1 is high in T
 
 Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. vout carries the result of frame n from the end of T2 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.075 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 3.1 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
 
-After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero, so the first T1 is a valid transfer. The result of frame 2, the first whole frame after the first phi1 edge, is within 0.1 % of full scale of the settled result (row `powerup`). The benches read the results of frames 2 and 3, one from each bank, on vout at the end of T3 of frames 3 and 4.
+After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, is within 0.1 % of full scale of the settled result (row `powerup`). The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
 
 Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. The `convert` bench of the run below times them at the T2 to T3 edge of frame 3, on the extracted core:
 

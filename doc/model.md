@@ -46,7 +46,7 @@ The design's files come from the block runs of `model/blocks.py`, which the mode
 | a_det1, a_det2, a_dse | each op-amp at unity gain on its own bias output, a series source in the loop, gain at 1 Hz |
 | cf1, cf2, cin1, cin2, cp2, c16 | AC at 10 kHz on the extracted core: the charge from each Cf output plate into det, the whole input node, det alone, and eight cap_cmim units of the Cf geometry |
 | q_az1, q_az2, dq_az1, dq_az2, q_sn1, q_sn2 | the extracted core with its shifters and the sequencer on the electrodes at Cx = 0 for 21 us, agcd at vref in frame 3 and 125 mV above it in frame 5; the output steps at the ends of auto-zero and transfer times -Cf |
-| dse_gain, dse_offset | the DSE with its shifters, the sequencer and the AGND buffer, out1 and out2 from sources at agnd and then 125 mV apart, four frames each, read in frames 2 and 3 as the full-circuit benches read vout |
+| dse_gain, dse_offset | the DSE with its shifters, the sequencer and the AGND buffer, out1 and out2 from sources at agnd and then 125 mV apart, each from rst_n, read in frames 1 and 2 as the full-circuit benches read vout |
 | noise_v | the `noise` bench's .noise runs of a detector in charge transfer and auto-zero |
 
 The block run moves the level on the auto-zero switch with the ground, since in ALKIS the switch opens at VQ before the output moves. Applied to y, as above, dq_az therefore overstates the signal-dependent part rather than leaving it out. The files in `tests/cases/params_dev_*.txt` were made by hand for the tests, and their figures are not design figures.
