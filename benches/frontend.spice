@@ -24,8 +24,8 @@
 * the signal path at the analog ground
 * Without these, gmin and source stepping fail at ss_cold and the operating point comes from
 * the transient fallback, which takes about 90 s. With them, gmin stepping converges there in
-* about 18 s, and vout at the ends of T3 of frames 1 to 5, at 0 and 2 pF, read the same within
-* 0.1 uV. At tt and ff_hot they change the operating point's Newton iterations by 1 and 2.
+* about 17 s, and vout at the ends of T3 of frames 1 to 5, at 0 and 2 pF, read the same within
+* 0.1 uV. At tt they add one Newton iteration to the operating point, and at ff_hot they save 53.
 .nodeset v(agnd)={vref} v(xdut.agcd)={vref} v(xdut.ref)={vref} v(det)={vref} v(vout)={vref}
 .nodeset v(xdut.out1)={vref} v(xdut.out2)={vref} v(xdut.cfa1)={vref} v(xdut.cfa2)={vref}
 .nodeset v(xdut.dao)={vref} v(xdut.xdse.ai)={vref} v(xdut.xdse.sum)={vref} v(xdut.xdse.cfr)={vref}

@@ -110,7 +110,7 @@ xdet1 vdd 0 agcd inn1 out1 ib1 0 ota_miller
 vin2 inn2 out2 dc 0 ac 1
 xdet2 vdd 0 agcd inn2 out2 ib2 0 ota_miller
 vin3 inn3 out3 dc 0 ac 1
-xdse vdd 0 agnd inn3 out3 ib3 0 ota_miller
+xdse vdd 0 agnd inn3 out3 ib3 vdd ota_miller
 .nodeset v(out1)={vref} v(out2)={vref} v(out3)={vref}
 """ + inline(ROOT / "spice/decoupling.spice")
     control = """

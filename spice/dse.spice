@@ -4,9 +4,10 @@
 * in T3 and T4 and are transferred non-inverting, so vout - agnd = (Cs/CF) times the sum.
 .subckt dse vdd vss agnd out1 out2 vout ao aof ibias dz outs outd cfz cfo trk1 trk2 trk3 trk4
 + sela selb tra trb smp1a smp2a smp3a smp4a smp1b smp2b smp3b smp4b
-* cz low, so the op-amp runs without its extra Miller capacitance. With it, the auto-zero
-* had not settled from the held result by the end of T4, and the stored offset followed it.
-xamp vdd vss agnd ai ao ibias vss ota_miller
+* The extra Miller capacitance follows cfo, so it is off in auto-zero. With it on there, the
+* op-amp had not settled from the held result by the end of T4, and the stored offset
+* followed that result.
+xamp vdd vss agnd ai ao ibias cfo ota_miller
 
 * offset storage, 10 pF in two units, bottom plates on the summing node
 xcos1 ai sum cap_cmim w=57.68u l=57.68u

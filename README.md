@@ -129,7 +129,7 @@ After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low
 | `cf_pair` | xschem | a1 b1 a2 b2 vss | two 16 pF feedback capacitors, eight 2 pF units each in a common-centroid 4 x 4 array inside a ring of dummies |
 | `alkis_core` | xschem, drawn | see below | both detectors (ota_miller, CDS switches, cz gates) and cf_pair |
 | `excitation` | SPICE | vss ref exc eh el | S_EH and S_EL |
-| `dse` | SPICE | vdd vss agnd out1 out2 vout ao aof ibias (switch gates) | auto-zeroed stage with two banks, a 10 pF offset-storage capacitor, an output switch and its hold capacitor |
+| `dse` | SPICE | vdd vss agnd out1 out2 vout ao aof ibias (switch gates) | auto-zeroed stage with two banks, a 10 pF offset-storage capacitor, an output switch and its hold capacitor, and an op-amp whose extra Miller capacitance is off in auto-zero |
 | `decoupling_agnd`, `decoupling_agcd` | SPICE | plus minus | 100 pF and 50 pF of ground decoupling in units that the kit's MIM.g allows |
 | `sequencer` | SystemVerilog | phi1 phi2 rst_n (switch controls) | four-phase decode and the safe state |
 | `alkis_frontend` | SPICE | vdd vddl vss vref phi1 phi2 rst_n exc det agnd vout | the whole front end |
