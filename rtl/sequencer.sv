@@ -3,8 +3,8 @@
 // The phase is told apart by two toggles, one on each clock's rising edge, and
 // a run flag that rises on the first phi1 edge after reset. Until then every
 // output holds the safe state: CD1 in reset, CD2 in auto-zero with det on it,
-// exc low and the DSE in auto-zero with vout on its output, so the first T1 is a
-// valid transfer and the first result finds vout at agnd.
+// exc low and the DSE in auto-zero with its output switch closed, so the first T1
+// is a valid transfer and the first result finds vout at agnd.
 `timescale 1ns / 1ps
 
 module sequencer (
