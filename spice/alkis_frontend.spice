@@ -1,13 +1,13 @@
 * ALKIS front end
 .subckt alkis_frontend vdd vddl vss vref phi1 phi2 rst_n exc det agnd vout
-xseq vddl vss phi1 phi2 rst_n fb1 fb2 sn eh dz trk1 trk2 trk3 trk4 sel tra trb
+xseq vddl vss phi1 phi2 rst_n fb1 fb2 sn eh dz drive trk1 trk2 trk3 trk4 sel tra trb
 + smpa1 smpa2 smpa3 smpa4 smpb1 smpb2 smpb3 smpb4 sequencer
 
 * critical group: slow fall from the edge
 xlfb1 vddl vdd vss fb1 gfb1 level_shifter_critical_single
 xlfb2 vddl vdd vss fb2 gfb2 level_shifter_critical_single
 xldz vddl vdd vss dz gdz level_shifter_critical_single
-xlout vddl vdd vss sn gout goutb level_shifter_critical
+xlout vddl vdd vss drive gout goutb level_shifter_critical
 xlsa1 vddl vdd vss smpa1 gsa1 level_shifter_critical_single
 xlsa2 vddl vdd vss smpa2 gsa2 level_shifter_critical_single
 xlsa3 vddl vdd vss smpa3 gsa3 level_shifter_critical_single
