@@ -211,6 +211,28 @@ def baseline(values):
     return figures
 
 
+SUPPLIES = ("lo", "hi")  # vdd of 3.0 and 3.6 V in the supply bench
+
+
+def supply(values):
+    """Change of the baseline per volt of vdd, from one run at two supplies with one mismatch draw."""
+    low, high = need(values, *(f"vdd_{level}" for level in SUPPLIES))
+    if not high - low > 0.1:
+        raise FigureError(f"the supplies read {low} and {high} V, not two supplies apart")
+    figures, slopes, levels = {}, [], {level: [] for level in SUPPLIES}
+    for bank in BANKS:
+        readings_mv = [value * 1e3 for value in need(values, *(f"vout0_{bank}_{level}" for level in SUPPLIES))]
+        slope = (readings_mv[1] - readings_mv[0]) / (high - low)
+        figures[f"supply_{bank}_mv_per_v"] = slope
+        slopes.append(slope)
+        for level, reading in zip(SUPPLIES, readings_mv):
+            levels[level].append(reading)
+    for level in SUPPLIES:
+        figures[f"baseline_{level}_mv"] = worst(levels[level])
+    figures["supply_mv_per_v"] = worst(slopes)
+    return figures
+
+
 DRIFT_TEMPERATURES = (-40, 27, 105)  # C, read as vtemp0 to vtemp2
 
 
@@ -291,6 +313,7 @@ BENCHES = {
     "transfer": transfer,
     "two_point": two_point,
     "baseline": baseline,
+    "supply": supply,
     "drift": drift,
     "settling": settling,
     "loop": lambda values: least_margin(values, "pm_loop_", "pm_deg"),

@@ -145,8 +145,8 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
    * - V3
      - The baseline moves with the supply, by about -0.45 mV per volt, which makes ff_hot the weakest baseline margin.
      - costs margin on a binding row
-     - A run at tt with 3.0 and 3.6 V split vout into the detectors' part, formed from their sampled outputs, and the DSE's own: the detectors' difference moved from +1.5 to -2.5 uV, the DSE's from +51 to -188 uV. The term is the charge that the DSE's switches put on its summing node, which scales with the gate swing. The core's layout keeps the two halves mirrored, so that the detectors' part stays small. The DSE stays schematic, and its term was not reduced.
-     - The crossings table gives the baseline at 3.0 and 3.6 V at each process corner; ``baseline`` holds the row.
+     - A run at tt with 3.0 and 3.6 V split vout into the detectors' part, formed from their sampled outputs, and the DSE's own: the detectors' difference moved from +1.5 to -2.5 uV, the DSE's from +51 to -188 uV. The term is the charge that the DSE's switches put on its summing node, whose summing-node dummies nulled charges of different shapes at 3.3 V only. The core's layout keeps the two halves mirrored, so that the detectors' part stays small. The dummies now null the slope, and wider bottom-plate switches on capacitors 1 and 2 cancel the part that does not follow vdd (failure note 'Baseline that fell with the supply').
+     - ``supply`` reads the baseline at 3.0 and 3.6 V in one run: +0.017 mV/V at tt, against -0.408 mV/V before. ``baseline`` holds the row.
    * - V4
      - The gap from the critical group's off to the opening group's start is 10.3 ns at tt but 6.7 ns at ff_hot, and nothing held it.
      - a break-before-make order that could be lost unnoticed

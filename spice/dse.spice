@@ -22,12 +22,16 @@ xcf4 sum cfr cap_cmim w=36.5u l=36.5u
 xcfz agnd cfz cfr vss sg13_hv_nmos w=2u l=0.45u
 
 * Four bank switches close onto the summing node at the start of T1 and take their
-* channel charge from it. Dummies of the same size on the summing node open at the
-* same boundary and give that charge back.
-xdum1 sum cfz sum vss sg13_hv_nmos w=0.94u l=0.45u
-xdum2 sum cfz sum vss sg13_hv_nmos w=0.94u l=0.45u
-xdum3 sum cfz sum vss sg13_hv_nmos w=0.94u l=0.45u
-xdum4 sum cfz sum vss sg13_hv_nmos w=0.94u l=0.45u
+* channel charge from it. Dummies on the summing node open at the same boundary and give
+* charge back. Their width nulls the change of the baseline with vdd, not the baseline
+* itself: the bank switches, the dummies, the select switches of capacitors 1 and 2 and
+* xaz1 leave charges that grow with the gate swing, and 1.27 um sets their sum's slope to
+* zero. The part left over does not follow vdd and is cancelled by the bottom-plate
+* switches of capacitors 1 and 2 below.
+xdum1 sum cfz sum vss sg13_hv_nmos w=1.27u l=0.45u
+xdum2 sum cfz sum vss sg13_hv_nmos w=1.27u l=0.45u
+xdum3 sum cfz sum vss sg13_hv_nmos w=1.27u l=0.45u
+xdum4 sum cfz sum vss sg13_hv_nmos w=1.27u l=0.45u
 xcfo aof cfo cfr vss sg13_hv_nmos w=4u l=0.45u
 
 * output switch, closed in T2 and T3 only
@@ -60,8 +64,12 @@ xsel1a t1 sela pa1a vss sg13_hv_nmos w=2u l=0.45u
 xsel2a t2 sela pa2a vss sg13_hv_nmos w=2u l=0.45u
 xsel3a t3 sela pa3a vss sg13_hv_nmos w=2u l=0.45u
 xsel4a t4 sela pa4a vss sg13_hv_nmos w=2u l=0.45u
-xsmp1a agnd smp1a pb1a vss sg13_hv_nmos w=2u l=0.45u
-xsmp2a agnd smp2a pb2a vss sg13_hv_nmos w=2u l=0.45u
+* Capacitors 1 and 2 hand the pedestal of their bottom-plate switch to the summing node
+* with the sign opposite to 3 and 4. The critical group's slow fall makes that pedestal
+* independent of vdd, so the wider switches of 1 and 2 (5.9 um against 2 um) cancel the
+* fixed part of the summing node's charge without bringing back a supply term.
+xsmp1a agnd smp1a pb1a vss sg13_hv_nmos w=5.9u l=0.45u
+xsmp2a agnd smp2a pb2a vss sg13_hv_nmos w=5.9u l=0.45u
 xsmp3a agnd smp3a pb3a vss sg13_hv_nmos w=2u l=0.45u
 xsmp4a agnd smp4a pb4a vss sg13_hv_nmos w=2u l=0.45u
 xtra1 sum tra pa1a vss sg13_hv_nmos w=2u l=0.45u
@@ -82,8 +90,8 @@ xsel1b t1 selb pa1b vss sg13_hv_nmos w=2u l=0.45u
 xsel2b t2 selb pa2b vss sg13_hv_nmos w=2u l=0.45u
 xsel3b t3 selb pa3b vss sg13_hv_nmos w=2u l=0.45u
 xsel4b t4 selb pa4b vss sg13_hv_nmos w=2u l=0.45u
-xsmp1b agnd smp1b pb1b vss sg13_hv_nmos w=2u l=0.45u
-xsmp2b agnd smp2b pb2b vss sg13_hv_nmos w=2u l=0.45u
+xsmp1b agnd smp1b pb1b vss sg13_hv_nmos w=5.9u l=0.45u
+xsmp2b agnd smp2b pb2b vss sg13_hv_nmos w=5.9u l=0.45u
 xsmp3b agnd smp3b pb3b vss sg13_hv_nmos w=2u l=0.45u
 xsmp4b agnd smp4b pb4b vss sg13_hv_nmos w=2u l=0.45u
 xtba1 sum trb pa1b vss sg13_hv_nmos w=2u l=0.45u

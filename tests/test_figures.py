@@ -269,6 +269,61 @@ class Baseline(unittest.TestCase):
             figures.baseline({"vout0_a": 0.0001})
 
 
+class Supply(unittest.TestCase):
+    def values(self, bank_a, bank_b, supplies=(3.0, 3.6)):
+        """Readings in mV at the two supplies for each bank."""
+        found = {"vdd_lo": supplies[0], "vdd_hi": supplies[1]}
+        for bank, (low, high) in (("a", bank_a), ("b", bank_b)):
+            found[f"vout0_{bank}_lo"], found[f"vout0_{bank}_hi"] = low * 1e-3, high * 1e-3
+        return figures.readings(log(**found))
+
+    def test_known_slope(self):
+        # 0.0534 mV at 3.0 V and -0.192 mV at 3.6 V fall by 0.409 mV per volt
+        result = figures.supply(self.values((0.0534, -0.192), (0.0534, -0.192)))
+        self.assertAlmostEqual(result["supply_mv_per_v"], -0.409, places=3)
+        self.assertAlmostEqual(result["baseline_hi_mv"], -0.192, places=6)
+
+    def test_rising_baseline_is_positive(self):
+        result = figures.supply(self.values((-0.03, 0.03), (-0.03, 0.03)))
+        self.assertAlmostEqual(result["supply_mv_per_v"], 0.1, places=6)
+
+    def test_measured_supplies(self):
+        # the same change over 3.0 to 3.3 V is twice the slope
+        result = figures.supply(self.values((0.0, -0.06), (0.0, -0.06), supplies=(3.0, 3.3)))
+        self.assertAlmostEqual(result["supply_mv_per_v"], -0.2, places=6)
+
+    def test_worse_bank_in_either_order(self):
+        one = figures.supply(self.values((0.05, 0.08), (0.05, -0.19)))
+        other = figures.supply(self.values((0.05, -0.19), (0.05, 0.08)))
+        self.assertAlmostEqual(one["supply_mv_per_v"], -0.4, places=6)
+        self.assertAlmostEqual(other["supply_mv_per_v"], -0.4, places=6)
+        self.assertAlmostEqual(one["supply_a_mv_per_v"], 0.05, places=6)
+
+    def test_missing_reading_fails(self):
+        values = self.values((0.05, -0.19), (0.05, -0.19))
+        del values["vout0_b_hi"]
+        with self.assertRaises(FigureError):
+            figures.supply(values)
+
+    def test_missing_supply_fails(self):
+        values = self.values((0.05, -0.19), (0.05, -0.19))
+        del values["vdd_lo"]
+        with self.assertRaises(FigureError):
+            figures.supply(values)
+
+    def test_one_supply_twice_fails(self):
+        with self.assertRaises(FigureError):
+            figures.supply(self.values((0.05, -0.19), (0.05, -0.19), supplies=(3.3, 3.3)))
+
+    def test_garbled_reading_fails(self):
+        with self.assertRaises(FigureError):
+            figures.readings("vdd_lo = 3.0\nvdd_hi = 3.6\nvout0_a_lo = failed")
+        values = figures.readings("vdd_lo = 3.0\nvdd_hi = 3.6\nvout0_a_lo = 1e-4\nvout0_a_hi = -1e-4\n"
+                                  "vout0_b_lo = 1e-4\nvout0_b_hi = -1e-4\nvout0_b_hi = 2e-4")
+        with self.assertRaises(FigureError):
+            figures.supply(values)
+
+
 class Drift(unittest.TestCase):
     def test_known_drift(self):
         # 0.4 mV from cold to hot is 6.4 fF at 62.5 mV/pF

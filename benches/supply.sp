@@ -1,0 +1,31 @@
+ALKIS supply: baseline at Cx = 0 at vdd = 3.0 and 3.6 V from rst_n, both DSE banks
+* Both supplies run in one deck, so that a mismatch sample keeps its draw in both. vddl and
+* vref stay at the corner's values.
+.include frontend.spice
+.include stimulus.spice
+
+.control
+* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
+save v(vout) v(agnd) v(vdd)
+
+* low supply
+alterparam vdd=3.0
+reset
+tran 20n 16u 0 20n
+let vdiff = v(vout) - v(agnd)
+meas tran vdd_lo find v(vdd) at=15.99u
+meas tran vout0_b_lo find vdiff at=11.99u
+meas tran vout0_a_lo find vdiff at=15.99u
+
+* high supply
+alterparam vdd=3.6
+reset
+tran 20n 16u 0 20n
+let vdiff = v(vout) - v(agnd)
+meas tran vdd_hi find v(vdd) at=15.99u
+meas tran vout0_b_hi find vdiff at=11.99u
+meas tran vout0_a_hi find vdiff at=15.99u
+.endc
+.end

@@ -66,7 +66,7 @@ From the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, 
 | det_via_missing | one det Via3 of CD2 left out of the layout (`alkis_core.toml`) | pass: caught by lvs:alkis_core: 43 nets in the layout, 42 in the schematic; in the layout, port det lacks 1 sg13_hv_nmos source/drain; unmatched nets of the layout: net@(160.54,15.5) (1 sg13_hv_nmos source/drain) |
 <!-- faults end -->
 
-The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner, which the design review traces to the DSE's own switch charge.
+The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner. That table predates the mend of the DSE's summing-node charge, after which `benches/supply.sp` reads the baseline at 3.0 and 3.6 V in one run and gives +0.017 mV/V at typical (`doc/failures/dse-supply-term.md`).
 
 ### CI time
 
