@@ -218,7 +218,7 @@ def supply(values):
     """Change of the baseline per volt of vdd, from one run at two supplies with one mismatch draw."""
     low, high = need(values, *(f"vdd_{level}" for level in SUPPLIES))
     if not high - low > 0.1:
-        raise FigureError(f"the supplies read {low} and {high} V, not two supplies apart")
+        raise FigureError(f"the supplies read {low} and {high} V, too close for a slope")
     figures, slopes, levels = {}, [], {level: [] for level in SUPPLIES}
     for bank in BANKS:
         readings_mv = [value * 1e3 for value in need(values, *(f"vout0_{bank}_{level}" for level in SUPPLIES))]

@@ -35,9 +35,11 @@ Fix, in two parts, each with one shape:
 1. The dummies are widened to 1.27 um, which zeroes the summed slope of the bank switches, the dummies, the select switches and xaz1.
 2. The bottom-plate switches of capacitors 1 and 2 are widened to 5.9 um in both banks, against 2 um for capacitors 3 and 4. Capacitors 1 and 2 hand that pedestal to the summing node with the sign opposite to 3 and 4, so the difference is a charge that does not follow vdd, and it cancels the rest.
 
-A straight-line fit to the runs above gave 1.27 um and 5.7 um. With 5.7 um the DSE block run read slopes of +0.017, +0.010 and +0.018 mV/V at tt, ss_cold and ff_hot, and baselines of +0.034 mV at tt (3.3 V), -0.026 mV at ss_cold (3.0 V) and +0.111 mV at ff_hot (3.6 V). The 5.9 um kept centres those three corners on zero.
+A straight-line fit to the runs above gave 1.27 um and 5.7 um. With 5.7 um the DSE block run read slopes of +0.017, +0.010 and +0.018 mV/V at tt, ss_cold and ff_hot, and baselines of +0.034 mV at tt (3.3 V), -0.026 mV at ss_cold (3.0 V) and +0.111 mV at ff_hot (3.6 V). The 5.9 um kept moves all three by about -0.04 mV, which centres them on zero (below).
 
-Attempts, each read by `supply` at tt as the worse bank:
+Attempts, each read by `supply` at tt on the whole front end as the worse bank:
 1. Dummies at 1.27 um and the bottom-plate switches of capacitors 1 and 2 at 5.9 um: +0.017 mV/V (bank A -0.002 mV/V), with -0.011 mV at 3.0 V and -0.013 mV at 3.6 V. Kept.
 
-With the fix, the nominal baseline reads -0.013 mV at tt, -0.055 mV at ss_cold and +0.062 mV at ff_hot (`baseline` without mismatch), against -0.063, +0.076 and -0.235 mV before. The baseline now moves more with process and temperature at a fixed supply than it did, because the pedestal of step 2 follows the threshold. In the DSE block run at tt it read -0.030, -0.004 and +0.012 mV at -40, 27 and 105 C, which is 0.7 fF of the 3 fF drift limit.
+With the fix, the nominal baseline reads -0.013 mV at tt, -0.055 mV at ss_cold and +0.062 mV at ff_hot (`baseline` without mismatch), against -0.063, +0.076 and -0.235 mV before. At ff_hot the 16 mismatch samples give a window of -0.060 to +0.191 mV (mean +0.066 mV, sigma 0.042 mV), against -0.358 to -0.147 mV (sigma 0.035 mV) before. The sigma is a little larger, most likely from the mismatch of the wider bottom-plate switches.
+
+The baseline now moves more with process and temperature at a fixed supply than it did, because the pedestal of step 2 follows the threshold. `drift` at tt reads 0.73 fF of its 3 fF limit, against 0.16 fF before. `convert` at tt still reads a span of 124.46 mV, vout_hold 0.062 % of full scale and a least group gap of 8.98 ns, and the critical group, which includes the gates of the wider switches, is off at 14.25 ns against 14.2 ns in the datasheet. `transfer` at tt reads a sensitivity error of -0.433 % and a linearity of 0.0019 % of full scale, against -0.432 % and 0.0015 % in the datasheet.
