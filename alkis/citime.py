@@ -1,33 +1,45 @@
 """Wall and CPU time of each bench's runs, from the run folders that signoff leaves.
 
 signoff writes run.log.cmd as it starts a run and closes run.log when the run ends, so their
-times give the run's wall time. Every deck prints ngspice's own 'Total analysis time' after
-each analysis (`rusage time`), and a run's CPU time is the sum of those lines in every log of
-its folder, which takes in the ngspice runs of the command benches too.
+times give the run's wall time. A run's CPU time is that of the processes that worked in its
+folder, as alkis.cpumeter sampled them during the build.
 
-    python3 -m alkis.citime FOLDER [FOLDER ...]
+    python3 -m alkis.citime METER FOLDER [FOLDER ...]
 """
 
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.M)
 
 
 class TimeError(ValueError):
     """A folder holds no run, or a run's log is not where signoff leaves it."""
 
 
-def cpu_seconds(folder):
-    """ngspice's analysis time summed over every log under folder, or None where none was printed."""
-    found = [float(value) for log in sorted(Path(folder).rglob("*.log"))
-             for value in ANALYSIS.findall(log.read_text(errors="replace"))]
+def meter(path):
+    """(folder, CPU s) of each process in a file that alkis.cpumeter wrote."""
+    lines = Path(path).read_text().splitlines()
+    if not lines or lines[0].split("\t")[:2] != ["folder", "cpu_s"]:
+        raise TimeError(f"{path} is not a file of alkis.cpumeter")
+    found = []
+    for number, line in enumerate(lines[1:], 2):
+        parts = line.split("\t")
+        try:
+            found.append((Path(parts[0]), float(parts[1])))
+        except (IndexError, ValueError):
+            raise TimeError(f"{path}:{number}: can't read {line!r}") from None
+    return found
+
+
+def cpu_seconds(folder, processes):
+    """CPU time of the processes that worked in folder or below it, or None if none did."""
+    folder = Path(folder).resolve()
+    found = [cpu for where, cpu in processes if where == folder or folder in where.parents]
     return sum(found) if found else None
 
 
-def runs(root):
+def runs(root, processes):
     """(bench, corner, wall s, CPU s or None) of each run under a folder of signoff's 'spec' runs."""
     root = Path(root)
     found = []
@@ -40,7 +52,7 @@ def runs(root):
         if len(parts) < 2:
             raise TimeError(f"{folder} is not a BENCH/CORNER run folder")
         wall = log.stat().st_mtime - command.stat().st_mtime
-        found.append((parts[0], parts[1], wall, cpu_seconds(folder)))
+        found.append((parts[0], parts[1], wall, cpu_seconds(folder, processes)))
     if not found:
         raise TimeError(f"no runs under {root}")
     return found
@@ -59,24 +71,25 @@ def table(found):
         cpus = [cpu for _, cpu in entries if cpu is not None]
         missing = len(entries) - len(cpus)
         each = f"{min(walls):.0f}" if len(walls) == 1 else f"{min(walls):.0f} to {max(walls):.0f}"
-        cpu = f"{sum(cpus):,.0f}" + (f" ({missing} runs printed none)" if missing else "")
+        cpu = f"{sum(cpus):,.0f}" + (f" ({missing} runs not sampled)" if missing else "")
         lines.append(f"| {bench} | {corner} | {len(entries)} | {each} | {sum(walls):,.0f} | {cpu} |")
         totals[0] += sum(walls)
         totals[1] += sum(cpus)
         totals[2] += missing
-    note = f" ({totals[2]} runs printed none)" if totals[2] else ""
+    note = f" ({totals[2]} runs not sampled)" if totals[2] else ""
     lines.append(f"| all | | {len(found)} | | {totals[0]:,.0f} | {totals[1]:,.0f}{note} |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        print("usage: python3 -m alkis.citime FOLDER [FOLDER ...]", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m alkis.citime METER FOLDER [FOLDER ...]", file=sys.stderr)
         return 2
     try:
-        for folder in argv:
-            print(f"{folder}\n\n{table(runs(folder))}\n")
+        processes = meter(argv[0])
+        for folder in argv[1:]:
+            print(f"{folder}\n\n{table(runs(folder, processes))}\n")
     except (OSError, TimeError) as error:
         print(f"alkis.citime: {error}", file=sys.stderr)
         return 1

@@ -11,10 +11,13 @@ import sys
 FRAMES = 2
 DRIVE_OHM = 4000
 
-# group edges after the clock edge: start and duration of a straight ramp, ns
-CRITICAL_FALL = (5.0, 14.4)
-OPENING_FALL = (22.0, 13.0)
-CLOSING_RISE = (41.0, 9.0)
+# group edges after the clock edge: start and duration of a straight ramp from rail to rail,
+# ns, from what convert printed at tt for the shifters as drawn: the critical group at 90 %
+# by 6.0 ns and at 10 % by 20 ns, the opening group leaving vdd at 22.2 ns and at 1.2 V by
+# 27 ns, and the closing group at 1.5 V by 47.8 ns and at 90 % by 52.2 ns
+CRITICAL_FALL = (4.2, 15.8)
+OPENING_FALL = (22.2, 7.5)
+CLOSING_RISE = (43.4, 9.8)
 
 # value in the safe state after rst_n, then in T1 to T4; None where the gate is the
 # complement of the gate named in COMPLEMENT, from the other output of one shifter

@@ -20,7 +20,6 @@ rrst rst_s rst_n 50
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) v(cref) v(cref_lo)
 tran 20n 12u 0 20n
-rusage time
 let vdiff = v(vout) - v(agnd)
 meas tran still_a find vdiff at=7.99u
 meas tran still_b find vdiff at=11.99u
@@ -30,7 +29,6 @@ foreach degrees 0 90 180 270
   alterparam phase=$degrees
   reset
   tran 20n 12u 0 20n
-  rusage time
   let vdiff = v(vout) - v(agnd)
   meas tran rippled{$degrees}_a find vdiff at=7.99u
   meas tran rippled{$degrees}_b find vdiff at=11.99u

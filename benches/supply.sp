@@ -5,7 +5,7 @@ ALKIS supply: baseline at Cx = 0 at vdd = 3.0 and 3.6 V from rst_n, both DSE ban
 .include stimulus.spice
 
 .control
-* where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
+* should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) v(vdd)
@@ -13,19 +13,19 @@ save v(vout) v(agnd) v(vdd)
 * low supply
 alterparam vdd=3.0
 reset
-tran 20n 16u 0 20n
+tran 20n 12u 0 20n
 let vdiff = v(vout) - v(agnd)
-meas tran vdd_lo find v(vdd) at=15.99u
+meas tran vdd_lo find v(vdd) at=11.99u
+meas tran vout0_a_lo find vdiff at=7.99u
 meas tran vout0_b_lo find vdiff at=11.99u
-meas tran vout0_a_lo find vdiff at=15.99u
 
 * high supply
 alterparam vdd=3.6
 reset
-tran 20n 16u 0 20n
+tran 20n 12u 0 20n
 let vdiff = v(vout) - v(agnd)
-meas tran vdd_hi find v(vdd) at=15.99u
+meas tran vdd_hi find v(vdd) at=11.99u
+meas tran vout0_a_hi find vdiff at=7.99u
 meas tran vout0_b_hi find vdiff at=11.99u
-meas tran vout0_a_hi find vdiff at=15.99u
 .endc
 .end
