@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice) build/xschem/alkis_core.lvs.spice bu
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout layout-png test signoff check convert powerup crossings clean \
+.PHONY: all netlists layout layout-png test signoff check convert powerup ripple crossings clean \
 	model-budget model-records logic flow datasheet
 
 all: netlists
@@ -114,6 +114,13 @@ crossings: netlists
 # power-up with vdd before vddl and a late reset, at typical
 powerup: netlists
 	signoff sim signoff/alkis.toml powerup --corner tt
+
+# Supply rejection, outside CI: Cx = 0 with a 100 mV sine on vdd at four frequencies at typical,
+# and its table in doc/datasheet.md. RUN names the run.
+ripple: netlists
+	@test -n "$(RUN)" || { echo "make ripple RUN='...': name the run, as the datasheet will"; exit 1; }
+	signoff sim signoff/alkis.toml ripple --corner tt --at fripple=1k,10k,100k,1meg -j 4 --out build/ripple > build/ripple.log 2>&1 || { tail -n 20 build/ripple.log; exit 1; }
+	$(PYTHON) -m alkis.datasheet ripple "$(RUN)" build/ripple
 
 # Real-number model and error budget, outside CI. The block runs of model/blocks.py give the
 # parameters at typical and seven temperatures (model/records.toml), and the plots need matplotlib.

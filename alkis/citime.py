@@ -7,6 +7,7 @@ folder, as alkis.cpumeter sampled them during the build.
     python3 -m alkis.citime METER FOLDER [FOLDER ...]
 """
 
+import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -52,7 +53,9 @@ def runs(root, processes):
         if len(parts) < 2:
             raise TimeError(f"{folder} is not a BENCH/CORNER run folder")
         wall = log.stat().st_mtime - command.stat().st_mtime
-        found.append((parts[0], parts[1], wall, cpu_seconds(folder, processes)))
+        # mismatch samples run in folders CORNER_sample_N
+        corner = re.sub(r"_sample_\d+$", "", parts[1])
+        found.append((parts[0], corner, wall, cpu_seconds(folder, processes)))
     if not found:
         raise TimeError(f"no runs under {root}")
     return found

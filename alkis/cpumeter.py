@@ -23,7 +23,7 @@ def reading(pid):
     try:
         stat = Path(f"/proc/{pid}/stat").read_text()
         folder = os.readlink(f"/proc/{pid}/cwd")
-        command = Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").strip()
+        command = " ".join(Path(f"/proc/{pid}/cmdline").read_bytes().replace(b"\0", b" ").decode(errors="replace").split())
     except OSError:
         return None
     fields = stat.rsplit(")", 1)[1].split()

@@ -1,6 +1,7 @@
 """Writes the generated sections of doc/datasheet.md and the results table of README.md from a sign-off run.
 
-python3 -m alkis.datasheet RUN_LABEL BUILD_FOLDER    (BUILD_FOLDER holds signoff/alkis and signoff/alkis_core)
+python3 -m alkis.datasheet RUN_LABEL BUILD_FOLDER           (BUILD_FOLDER holds signoff/alkis and signoff/alkis_core)
+python3 -m alkis.datasheet ripple RUN_LABEL RIPPLE_FOLDER   (the folder of make ripple's run)
 """
 
 import csv
@@ -27,6 +28,7 @@ ROWS = {
     "sensitivity_extracted": ("transistors, extracted core as Magic gives it", "transfer (alkis_core.toml)"),
     "linearity": (EXTRACTED, "transfer"),
     "baseline": (EXTRACTED, "baseline, 16 samples"),
+    "supply": (EXTRACTED, "supply"),
     "drift": (EXTRACTED, "drift"),
     "drift_mismatch": (EXTRACTED, "drift, 4 samples"),
     "settling": (EXTRACTED, "settling"),
@@ -243,6 +245,67 @@ def faults_table(*reports):
     return "\n".join(lines)
 
 
+def read_figures(path):
+    """name = number lines of a post script's log."""
+    path = Path(path)
+    if not path.exists():
+        raise DatasheetError(f"no {path}")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        try:
+            found[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}: unreadable line {line!r}") from None
+    return found
+
+
+# (figure of convert, column)
+TIMING = (("crit_start_ns", "critical group starts (ns)"), ("crit_off_ns", "critical group off (ns)"),
+          ("open_start_ns", "opening group starts (ns)"), ("open_off_ns", "opening group off (ns)"),
+          ("close_start_ns", "closing group starts (ns)"), ("close_on_ns", "closing group on (ns)"),
+          ("group_gap_ns", "least gap (ns)"), ("fourth_window_ns", "free for a fourth group (ns)"))
+
+
+def timing_table(spec):
+    """The switch groups' timing that convert prints at each corner."""
+    lines = ["| corner | " + " | ".join(column for _, column in TIMING) + " |",
+             "|---|" + "---|" * len(TIMING)]
+    for corner in CORNERS:
+        figures = read_figures(Path(spec) / "convert" / corner / "post.log")
+        missing = [name for name, _ in TIMING if name not in figures]
+        if missing:
+            raise DatasheetError(f"convert at {corner} printed no {', '.join(missing)}")
+        lines.append(f"| {corner} | " + " | ".join(f"{figures[name]:.2f}" for name, _ in TIMING) + " |")
+    return "\n".join(lines)
+
+
+def ripple_table(folder):
+    """Change of the result per volt of ripple at each frequency of make ripple's run."""
+    rows = []
+    for log in sorted(Path(folder).rglob("post.log")):
+        deck = log.parent / "run.sp"
+        # the last setting in the deck is the one that --at gave
+        settings = list(re.finditer(r"fripple\s*=\s*([0-9.]+)(k|meg)?\b", deck.read_text() if deck.exists() else "", re.I))
+        if not settings:
+            raise DatasheetError(f"{deck} sets no fripple")
+        match = settings[-1]
+        hertz = float(match.group(1)) * {None: 1, "k": 1e3, "meg": 1e6}[match.group(2) and match.group(2).lower()]
+        figures = read_figures(log)
+        if "ripple_mv_per_v" not in figures:
+            raise DatasheetError(f"{log} has no ripple_mv_per_v")
+        rows.append((hertz, figures["ripple_mv_per_v"]))
+    if not rows:
+        raise DatasheetError(f"no ripple runs under {folder}")
+    lines = ["| ripple on vdd | change of the result (mV per V of ripple) |", "|---|---|"]
+    for hertz, change in sorted(rows):
+        shown = f"{hertz / 1e6:g} MHz" if hertz >= 1e6 else f"{hertz / 1e3:g} kHz"
+        lines.append(f"| {shown} | {change:.3g} |")
+    return "\n".join(lines)
+
+
 def fill(path, section, text):
     path = Path(path)
     content = path.read_text()
@@ -257,6 +320,13 @@ def fill(path, section, text):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] == "ripple":
+        try:
+            fill(ROOT / "doc/datasheet.md", "ripple", f"From {argv[1]}.\n\n{ripple_table(argv[2])}")
+        except (DatasheetError, OSError) as error:
+            print(f"alkis.datasheet: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2:
         print(__doc__.strip(), file=sys.stderr)
         return 2
@@ -269,6 +339,8 @@ def main(argv=None):
         table = results_table(values, limits)
         fill(ROOT / "README.md", "results", f"From {label}.\n\n{table}")
         fill(ROOT / "doc/datasheet.md", "results", f"From {label}.\n\n{table}")
+        fill(ROOT / "doc/datasheet.md", "timing", f"`convert` at each corner in {label}, on the extracted core.\n\n"
+             f"{timing_table(build / 'signoff/alkis/spec')}")
         faults = faults_table(build / "signoff/alkis/report.json", build / "signoff/alkis_core/report.json")
         fill(ROOT / "README.md", "faults", faults)
 

@@ -1,4 +1,6 @@
 ALKIS baseline: vout - agnd at Cx = 0 from rst_n, both DSE banks
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved the
+* ends of the 16-sample window by 0.007 and 0.020 mV (a tenth of the 0.5 mV limit is 0.05 mV).
 .include frontend.spice
 .include stimulus.spice
 

@@ -1,4 +1,6 @@
 * buffer_loop: stability and electrode settling of the REF and AGND buffers
+* The deck's own reltol 1e-4 follows the configuration's. Against 3e-5 in the configuration, at
+* tt, the margins read 75.2095 and 72.1333 degrees with both.
 .include build/xschem/ota_buffer.spice
 .include build/xschem/bias.spice
 .options method=gear reltol=1e-4

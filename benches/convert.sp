@@ -1,6 +1,8 @@
 ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, the results of frames 1 and 2
-* reltol 1e-4: cutting it to 1e-5 moved vout at 2 pF by 0.7 uV, and 1e-3 stops on
-* 'timestep too small' at a clock edge.
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved
+* function by 0.030 mV (a tenth of its margin is 0.625 mV), vout at Cx = 0 by 25 uV (baseline
+* +-0.5 mV), vout_hold by 0.0002 % and group_gap by 0.07 ns. 1e-3 stopped on 'timestep too
+* small' at a clock edge in an earlier circuit.
 .include frontend.spice
 .include stimulus.spice
 

@@ -1,9 +1,13 @@
 ALKIS core: the span of both detectors at Cx = 0 and 2 pF from rst_n, two frames, gates from the bench
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved the
+* sensitivity by 0.0055 % (limit 2 %).
 * The core's gates follow the sequencer's table with the shifters' edges (core_gates.spice),
 * each output drives the DSE's sampling path of its phases, and exc comes from the REF buffer
 * through S_EH and S_EL as in the front end. The figure is the DSE's sum of the four samples of
 * a frame, read on out1 and out2 at the end of each phase.
 .options rshunt=1e12
+* KLU as the linear solver, as in frontend.spice
+.options klu
 .include ../build/xschem/alkis_core.spice
 .include ../build/xschem/ota_buffer.spice
 .include ../build/xschem/bias.spice

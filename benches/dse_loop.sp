@@ -1,4 +1,6 @@
 ALKIS dse_loop: phase margin of the DSE op-amp in transfer and in auto-zero, Tian's double injection at its output
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved no
+* figure: the phase margin read 73.2276 degrees with both.
 * rshunt hangs 1 Tohm on every node: the plates of the idle bank float at DC, and the
 * operating point fails without it. It moves nothing in an AC or noise analysis.
 .options rshunt=1e12

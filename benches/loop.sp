@@ -1,4 +1,6 @@
 ALKIS loop: phase margin of the four loops of each detector of the core, Tian's double injection at the op-amp output
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved no
+* figure: the phase margin read 95.2255 degrees with both.
 .include ../build/xschem/alkis_core.spice
 .include ../build/xschem/ota_buffer.spice
 .include ../build/xschem/bias.spice

@@ -1,4 +1,6 @@
 ALKIS noise: .noise of a detector in charge transfer and in auto-zero, of a DSE sampling capacitor and of the DSE
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved no
+* figure: the estimate read 1.65771 fF rms with both.
 * rshunt hangs 1 Tohm on every node: the plates of the idle bank float at DC, and the
 * operating point fails without it. It moves nothing in an AC or noise analysis.
 .options rshunt=1e12

@@ -1,4 +1,6 @@
 ALKIS power: all supplies over frames 2 and 3 at Cx = 1 pF
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved the
+* power by 0.0003 mW (limit 8 mW).
 .include frontend.spice
 .include stimulus.spice
 .param cx=1p

@@ -1,4 +1,7 @@
 ALKIS powerup: vdd up before vddl, rst_n released late, Cx = 2 pF
+* reltol 1e-4, tighter than the configuration's 3e-4: with 3e-4 the run stopped on 'timestep
+* too small' at the first phi1 edge after reset, at tt (failure note 'Power-up run stopped by reltol
+* 3e-4').
 * vdd ramps in 5 us while vddl is still at 0 V, so every level shifter settles at random.
 * vddl follows at 8 to 10 us and rst_n rises at 14 us, so the first frame starts at the
 * phi1 edge of 17 us. The bench prints vout at the end of T3 of the first four frames and
@@ -21,6 +24,7 @@ rrst rst_s rst_n 50
 * should gmin and source stepping fail, the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
 optran 1 1 1 10n 20u 0
+option reltol=1e-4
 save v(vout) v(agnd) @n.xdut.xexc.xeh.nsg13_hv_nmos[ids] i(vdet)
 tran 20n 33u 0 20n
 let vdiff = v(vout) - v(agnd)

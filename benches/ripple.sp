@@ -2,7 +2,8 @@ ALKIS ripple: vout - agnd at Cx = 0 with a 100 mV sine on vdd at four phases, ag
 * Outside CI: make ripple runs it at 1 kHz, 10 kHz, 100 kHz and 1 MHz (--at fripple=...).
 * Each run starts the sine at 0, 90, 180 and 270 degrees, so a ripple much slower than the
 * frame is read at its crests and zero crossings, and one at a multiple of the frame rate
-* at four fixed phases against the switch events.
+* at four fixed phases against the switch events. reltol 1e-4, as supply, which reads
+* differences of a few uV too.
 .include frontend.spice
 .include clocks.spice
 .include cref16.spice
@@ -18,6 +19,7 @@ rrst rst_s rst_n 50
 
 .control
 optran 1 1 1 10n 20u 0
+option reltol=1e-4
 save v(vout) v(agnd) v(cref) v(cref_lo)
 tran 20n 12u 0 20n
 let vdiff = v(vout) - v(agnd)

@@ -1,4 +1,6 @@
 ALKIS settling: detector outputs at the end of each phase of frame 2, 1 us phases against 10 us phases, Cx = 2 pF
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved
+* settle_err_pct by 0.0016 % (limit 0.1 %).
 .include frontend.spice
 .include stimulus.spice
 .param cx=2p

@@ -1,4 +1,6 @@
 * bias start-up on a slow supply ramp
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved no
+* figure: the started current read 0.9999999 of nominal with both.
 
 .include build/xschem/bias.spice
 .include build/xschem/ota_miller.spice

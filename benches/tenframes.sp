@@ -1,4 +1,5 @@
 ALKIS tenframes: vout at Cx = 2 pF at the end of T3 of frames 2 to 10, from rst_n
+* reltol 1e-4, as supply, which reads differences of a few uV too; outside the rows.
 * The run that covers the operating point: every full-circuit bench starts from the operating
 * point that ngspice finds from the nodesets of frontend.spice, and reads frames 2 and 3, which
 * carry the results of frames 1 and 2. If that start left anything unsettled, the later frames
@@ -9,6 +10,7 @@ ALKIS tenframes: vout at Cx = 2 pF at the end of T3 of frames 2 to 10, from rst_
 
 .control
 optran 1 1 1 10n 20u 0
+option reltol=1e-4
 save v(vout) v(agnd)
 tran 20n 40u 0 20n
 let vdiff = v(vout) - v(agnd)

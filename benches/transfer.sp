@@ -1,4 +1,6 @@
 ALKIS transfer: vout at Cx = 0, 0.5, 1, 1.5 and 2 pF from rst_n, both DSE banks
+* reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved the
+* sensitivity by 0.027 % (limit 2 %) and the linearity by 0.0055 % of full scale (limit 0.2 %).
 .include frontend.spice
 .include stimulus.spice
 

@@ -4,8 +4,8 @@ Design review
 The plan was read against the specification for faults that a concrete case can show. Each
 finding below has its failing case, how bad it is, the fix that the design carries, and the test
 or run in this project that covers it. R1 to R12 came from the first review of the plan, C1 to C3
-from a second one, V1 to V7 from the review of the first conversion, and W1, W2 and W5 from the
-review of the plan for the drawn core. Rows whose test is still to come say so, and the same items stand in
+from a second one, V1 to V7 from the review of the first conversion, W1, W2 and W5 from the
+review of the plan for the drawn core, and Y1 to Y3 from the review of CI's cost. Rows whose test is still to come say so, and the same items stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -155,7 +155,7 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
    * - V5
      - Every full-circuit bench reached its operating point only through ngspice's transient fallback, which costs about as much as the run itself.
      - costs CI time
-     - Not fixed in the circuit. The cause is the sequencer's flip-flops in reset, whose inner nodes only leakage sets (failure note 'Operating point only through the transient fallback'). The ten-frame run is kept as the run that covers it, and CI stays within its time through the merged fingers of the extracted core and configurations run side by side.
+     - Not fixed in the circuit. The cause is the sequencer's flip-flops in reset, whose inner nodes only leakage sets (failure note 'Operating point only through the transient fallback'). The ten-frame run is kept as the run that covers it, and CI stays within its time through the merged fingers of the extracted core and configurations run side by side. Later, ``.nodeset`` at vref on the 33 nets of the signal path let gmin stepping converge at every corner, and ss_cold no longer reaches the fallback (failure note 'Whole-circuit operating point fails at ss_cold').
      - ``signoff sim signoff/alkis.toml tenframes --corner tt`` on the extracted core: at 2 pF, frames 4 to 10 read within 4.2 uV (the two banks differ by that much), frame 3, which the rows read for bank B, 17 uV below the later bank-B frames, and frame 2, the result of the first frame after rst_n, 1.4 mV low.
    * - V6
      - The power-up run (R3, R12) was not held by any row, and with the core extracted the det switches' own currents no longer exist.
@@ -175,7 +175,7 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
    * - W2
      - The analog configuration's transfer, the model's transistor runs and the faults add whole transfer-length runs in series.
      - breaks the CI time aim
-     - The core's configuration runs a two-point bench (the ``convert`` deck with its own figure code), and the configurations run side by side.
+     - The core's configuration runs the core alone with its switch gates from the bench (``benches/core.sp``, two frames at 0 and 2 pF), and the configurations run side by side.
      - The CI time table in the README.
    * - W5
      - The power-up bench read the det switches' device currents, which the flat extraction renames.
@@ -192,3 +192,18 @@ review of the plan for the drawn core. Rows whose test is still to come say so, 
      - a planted fault can't be caught
      - The sheets were redrawn first, each netlisting to the same devices on the same nets as before (compared device by device and terminal by terminal), and the patch was written again against the wired bias sheet.
      - Every planted fault caught in CI: ``no_startup``, ``bank_b_sample_open``, ``halved_cf``, ``bank_b_sample_frame`` and ``det_via_missing``.
+   * - Y1
+     - A clean-clone CI of 017e8bb took 2,793 s of wall time and 19,474 s of user CPU on 8 cores. On a 2-core machine the CPU alone is past CI's 120 minutes, so nothing could land there.
+     - breaks CI on a smaller machine
+     - Fewer MOSFETs in the shifters and the sequencer (777 to {MOS}), the first result after reset settled so that benches run 12 us instead of 16 us, nodesets that let ss_cold converge by gmin stepping, reltol 3e-4 where a check against 3e-5 allows it, and the analog configuration's row on the core alone.
+     - ``.ci/run`` prints its wall and user CPU time and a table of each bench's runs with their wall and CPU time; the README's CI time section holds it for {CIRUN}.
+   * - Y2
+     - The result of frame 1 read 122.70 mV at 2 pF against 124.15 mV from frame 3 on, 1.2 % low, so every full-circuit bench paid a fourth frame.
+     - costs CI time; a first result a user can't take
+     - The safe state closes the DSE output switch, so vout starts from agnd, and the DSE op-amp's extra Miller capacitance is off in auto-zero (failure note 'First result after reset read low').
+     - The project's row ``powerup`` holds the first result after a late reset within 0.1 % of full scale; ``tenframes`` at tt reads frames 2 to 10 ({TENFRAMES}).
+   * - Y3
+     - The baseline fell by 0.36 to 0.41 mV per volt of vdd at every process, so a next stage on a 3.6 V supply saw a baseline 0.2 mV lower than on 3.0 V, and ff_hot was the weakest binding margin.
+     - costs margin on a binding row
+     - As V3: summing-node dummies sized to null the slope with vdd, and wider bottom-plate switches on capacitors 1 and 2 for the part that does not follow it.
+     - The project's row ``supply`` at tt (at most 0.1 mV/V): {SUPPLY}. The baseline row's ff_hot window: {FFHOT}.

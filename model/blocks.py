@@ -1,4 +1,9 @@
-"""Block runs at one corner that give the model its parameters."""
+"""Block runs at one corner that give the model its parameters.
+
+The runs take reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it
+moved model_sensitivity by 0.007 % (limit 2 %) and, in the model bench with the whole front end
+beside the block runs, model_agreement by 0.017 % (limit 0.5 %).
+"""
 
 import argparse
 import math
@@ -255,6 +260,8 @@ def dse(corner):
     circuit = SEQUENCER + inline(ROOT / "build/sequencer.spice") + inline(ROOT / "benches/clocks.spice") + """
 xagnd vdd 0 vref agnd ib5 ota_buffer
 xdec agnd 0 decoupling_agnd
+* KLU as the linear solver, as in the full-circuit benches
+.options klu
 """ + SUPPLIES + "\n".join(line.replace(" vss ", " 0 ") for line in keep) + f"""
 * the detectors' outputs, each level about the ground and behind 50 ohm
 .param level=0

@@ -61,3 +61,38 @@ class Datasheet(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Sections(unittest.TestCase):
+    TIMING = {"crit_start_ns": 5.68, "crit_off_ns": 13.6, "open_start_ns": 21.95, "open_off_ns": 26.68,
+              "close_start_ns": 47.2, "close_on_ns": 53, "group_gap_ns": 8.35, "fourth_window_ns": 20.52}
+
+    def test_timing_at_every_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for corner in datasheet.CORNERS:
+                run = Path(folder, "convert", corner)
+                run.mkdir(parents=True)
+                (run / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in self.TIMING.items()))
+            table = datasheet.timing_table(folder)
+            self.assertIn("| ss_cold | 5.68 | 13.60 | 21.95 | 26.68 | 47.20 | 53.00 | 8.35 | 20.52 |", table)
+            Path(folder, "convert", "ff_hot", "post.log").write_text("crit_start_ns = 5\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.timing_table(folder)
+
+    def test_ripple_takes_the_frequency_that_the_sweep_set(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for name, setting, change in (("a", "1meg", 2.5), ("b", "10k", 0.25)):
+                run = Path(folder, "ripple", name)
+                run.mkdir(parents=True)
+                (run / "run.sp").write_text(f".param tphase=1u fripple=1k\n.param fripple={setting}\n")
+                (run / "post.log").write_text(f"ripple_mv_per_v = {change}\n")
+            table = datasheet.ripple_table(folder)
+            self.assertLess(table.index("| 10 kHz | 0.25 |"), table.index("| 1 MHz | 2.5 |"))
+            (Path(folder, "ripple", "a", "post.log")).write_text("other = 1\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.ripple_table(folder)
+
+    def test_ripple_without_runs_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.ripple_table(folder)

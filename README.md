@@ -99,13 +99,14 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 | `make check` | builds everything, runs the project's own tests, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make crossings` | runs convert and each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (about 25 minutes, outside CI) |
 | `make powerup` | the power-up case at typical (vdd before vddl and a late reset), also a row of `make check` |
+| `make ripple RUN=...` | Cx = 0 with a 100 mV sine on vdd at 1 kHz, 10 kHz, 100 kHz and 1 MHz at typical, and the datasheet's supply-rejection table naming RUN (outside CI, four runs side by side) |
 | `make model-budget`, `make model-records` | the error budget and the model's temperature, linearity and noise records from block runs at typical and seven temperatures (`doc/model.md`, outside CI, about 12 minutes, the plots need matplotlib) |
 | `make datasheet RUN=...` | writes the generated tables of `doc/datasheet.md` and of this README, and the datasheet's curves, from the whole run that `make check` left in `build/` (the curves need matplotlib) |
 | `make layout-png` | writes the layout picture `doc/alkis_core_layout.png` |
 | `make logic` | runs the sequencer's self-checking bench around the model and its reset test in Icarus, each on the RTL and on the gate-level netlist (about 15 s) |
 | `make flow` | takes the sequencer through the kit's stock OpenROAD flow in `build/flow` and times it at the slow and fast corners (about a minute) |
 
-`.ci/run` installs what the build uses and runs `make check`. `signoff sim signoff/alkis.toml tenframes --corner tt` runs ten frames from rst_n, the run that covers the operating point of the full-circuit benches.
+`.ci/run` installs what the build uses and runs `make check`. While it runs, `alkis.cpumeter` reads the CPU time of every process in the project's folders once a second, and at the end `.ci/run` prints a table of each bench's runs with their wall and CPU time (`alkis.citime`), its own wall time, and the user and system CPU time of all it ran (bash's `times`). `signoff sim signoff/alkis.toml tenframes --corner tt` runs ten frames from rst_n, the run that covers the operating point of the full-circuit benches.
 
 ## Design
 
@@ -149,13 +150,13 @@ Each shifter is a cross-coupled latch on vdd behind one output of the sequencer.
 | `level_shifter_critical` | 1 | 12 and 2 on vddl | the DSE output switch and its dummy |
 | `level_shifter_critical_single` | 11 | 8 and 2 on vddl | fb1, fb2, the DSE auto-zero and the eight sampling switches |
 
-The sequencer gives each shifter one control. CD1's auto-zero pair and the DSE's T2 tracking switch have the same control, and so have CD2's auto-zero pair and the DSE's auto-zero, so each of those shares one shifter. The front end holds 635 MOSFETs: 236 in the sequencer, 224 in the shifters and 175 in the analog blocks. The margins are small at the two outer corners. The opening delays still spread by about 2 to 1 between ss_cold and ff_hot, so at ff_hot the opening group starts only 3.65 ns after the critical group is off (`group_gap` asks for 3 ns), while at ss_cold 17.0 ns stay free for a fourth group and the last closing gate is on at 58.9 ns (`convert` on commit abd2250, T2 to T3 edge of frame 3).
+The sequencer gives each shifter one control. CD1's auto-zero pair and the DSE's T2 tracking switch have the same control, and so have CD2's auto-zero pair and the DSE's auto-zero, so each of those shares one shifter. The front end holds 639 MOSFETs, against 777 before: 240 in the sequencer (its stdcells' transistors, 266 before), 224 in the shifters (336 before) and 175 in the analog blocks. The margins are small at the two outer corners. The opening delays still spread by about 2 to 1 between ss_cold and ff_hot, so at ff_hot the opening group starts only a few ns after the critical group is off (`group_gap` asks for 3 ns), while at ss_cold the window for a fourth group is the narrowest; the datasheet's timing table gives both from the run it names.
 
 In the opening and closing cells the NMOS that pulls x down has its gate on vddl and its source on the control, so no inverter on vddl is needed. It only discharges a few fF, so the kick into the sequencer's output stays small. Its pull-ups are 0.5 um by 2 um, because at ss_cold a sequencer output with a series pull-down lifts that source (`doc/failures/level-shifter-latch-ss-cold.md`). The critical cells keep an inverter on vddl, because their x node holds 0.15 pF that must fall at the edge. The outputs of the opening and closing cells take 4 to 5 ns to switch. A second inverter made them switch in under 1 ns and left more margin, but it cost the simulator more time steps than the removed devices saved (`doc/failures/level-shifter-sharp-edges.md`).
 
 ### The drawn core
 
-`layout/alkis_core.tcl` draws the core in Magic with the kit's own device generators, wired by explicit coordinates: CD1 on the left, cf_pair on the axis, and CD2 as the same cell mirrored about the axis, so that every net of one half has its mirror image in the other. The build (`make layout`) writes `build/layout/alkis_core.gds` and adds the EXTBlock layer that Magic leaves off rppd (`layout/extblock.py`). `signoff/alkis_core.toml` runs the kit's DRC, LVS against `build/xschem/alkis_core.spice` (the sheet's netlist without its estimated wire loads) and the two-point sensitivity row on the extracted netlist, and `signoff/alkis.toml` simulates the same extraction in every row that instantiates the core, with the fingers of each transistor merged back into one multi-finger device by `layout/merge_fingers.py` (494 finger devices become the schematic's 44, which brings a full-circuit run back to about its schematic run time; `doc/failures/extracted-core-run-time.md`).
+`layout/alkis_core.tcl` draws the core in Magic with the kit's own device generators, wired by explicit coordinates: CD1 on the left, cf_pair on the axis, and CD2 as the same cell mirrored about the axis, so that every net of one half has its mirror image in the other. The build (`make layout`) writes `build/layout/alkis_core.gds` and adds the EXTBlock layer that Magic leaves off rppd (`layout/extblock.py`). `signoff/alkis_core.toml` runs the kit's DRC, LVS against `build/xschem/alkis_core.lvs.spice` (the sheet's netlist without its estimated wire loads; the simulated `build/xschem/alkis_core.spice` is the same without `ota_miller`, which comes once from its own netlist, `doc/failures/ota-miller-defined-twice.md`) and the sensitivity row on the extracted netlist from `benches/core.sp`, the core alone, and `signoff/alkis.toml` simulates the same extraction in every row that instantiates the core, with the fingers of each transistor merged back into one multi-finger device by `layout/merge_fingers.py` (494 finger devices become the schematic's 44, which brings a full-circuit run back to about its schematic run time; `doc/failures/extracted-core-run-time.md`).
 
 ![layout of the core](doc/alkis_core_layout.png)
 

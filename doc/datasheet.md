@@ -48,13 +48,10 @@ Frame n is sampled into one of two banks of DSE capacitors, the banks taking alt
 
 After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, is within 0.1 % of full scale of the settled result (row `powerup`). The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
 
-Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. Between the last opening gate and the first closing gate at least 15 ns stay free for the electrode switches of a later eight-electrode channel, and every closing gate is on by 60 ns. `signoff sim signoff/alkis.toml convert --corner CORNER` on commit abd2250 times them at the T2 to T3 edge of frame 3, on the extracted core:
+Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. Between the last opening gate and the first closing gate at least 15 ns stay free for the electrode switches of a later eight-electrode channel, and every closing gate is on by 60 ns. Times are from the T2 to T3 edge of frame 3:
 
-| corner | critical group starts (ns) | critical group off (ns) | opening group starts (ns) | opening group off (ns) | closing group starts (ns) | closing group on (ns) | least gap (ns) | free for a fourth group (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5.63 | 13.43 | 21.89 | 26.54 | 47.20 | 52.88 | 8.46 | 20.66 |
-| ss_cold | 7.79 | 16.13 | 32.00 | 36.73 | 53.72 | 58.92 | 15.87 | 16.99 |
-| ff_hot | 4.73 | 11.96 | 15.61 | 20.20 | 41.53 | 48.15 | 3.65 | 21.33 |
+<!-- timing begin -->
+<!-- timing end -->
 
 The row `group_gap` holds the least gap at 3 ns or more.
 
@@ -100,6 +97,13 @@ From the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, 
 <!-- results end -->
 
 The sequencer rows come from its own benches: the logic bench runs the RTL and the gate-level netlist behind the real-number model with ideal parameters, the reset test starts eleven copies from unknown registers, and the flow routes the sequencer with the kit's stock OpenROAD flow and times it with a 5 % derate at the slow and fast corners, one corner at a time.
+
+## Supply rejection
+
+The result at Cx = 0 with a 100 mV sine on vdd, at typical, against the same run without it. The sine starts at 0, 90, 180 and 270 degrees, and the table gives the largest change of the two banks' results, per volt of ripple amplitude. `make ripple RUN=...` writes it, outside CI.
+
+<!-- ripple begin -->
+<!-- ripple end -->
 
 ## Error budget
 
