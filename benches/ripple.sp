@@ -6,7 +6,6 @@ ALKIS ripple: vout - agnd at Cx = 0 with a 100 mV sine on vdd at four phases, ag
 * differences of a few uV too.
 .include frontend.spice
 .include clocks.spice
-.include cref16.spice
 .param tphase=1u fripple=1k phase=0 amplitude=0
 
 vdd vdd 0 sin({vdd} {amplitude} {fripple} 0 0 {phase})
@@ -20,12 +19,14 @@ rrst rst_s rst_n 50
 .control
 optran 1 1 1 10n 20u 0
 option reltol=1e-4
-save v(vout) v(agnd) v(cref) v(cref_lo)
+save v(vout) v(agnd)
 tran 20n 12u 0 20n
 let vdiff = v(vout) - v(agnd)
 meas tran still_a find vdiff at=7.99u
 meas tran still_b find vdiff at=11.99u
+* printed here, since a vector lives in the plot of the run that made it
 let ripple_v = 0.1
+print ripple_v
 alterparam amplitude=$&ripple_v
 foreach degrees 0 90 180 270
   alterparam phase=$degrees
@@ -35,6 +36,5 @@ foreach degrees 0 90 180 270
   meas tran rippled{$degrees}_a find vdiff at=7.99u
   meas tran rippled{$degrees}_b find vdiff at=11.99u
 end
-print ripple_v
 .endc
 .end
