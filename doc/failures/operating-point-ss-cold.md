@@ -8,4 +8,6 @@ Fix: every full-circuit deck sets `optran 1 1 1 10n 20u 0`, so where gmin and so
 
 Later the stepping was made to work. Op-only runs of the front end at ss_cold, each with `.nodeset` on a part of the transient fallback's solution, showed that gmin stepping converges with the logic's nodes alone (569 nodes, 39 s) and with the analog nodes alone (213 nodes, 22 s), and then with the 33 nets of the signal path set to vref (22 s). Those 33 nets (agnd, agcd, ref, det, the detector outputs and Cf plates, vout, and the DSE's op-amp output, summing node, offset-storage and feedback plates, tracking nodes and bank plates) now carry `.nodeset` to vref in `benches/frontend.spice`. The values come from the design and not from a saved solution, so no bench reads another run's results. At ss_cold the operating point took 2149 Newton iterations (16.7 s) by dynamic gmin stepping, against 11420 iterations (97.5 s) through the failed stepping and the transient fallback before. At tt and ff_hot the same circuit took 2115 and 1963 iterations with the nodesets and 2114 and 2016 without them. The circuit itself now takes more than the 1730 and 1638 iterations it took before the changes of `first-result-after-reset.md`, since the path of the gmin stepping moves with the circuit. 20 us runs at ss_cold at 0 and 2 pF, with the DSE op-amp's cz still tied low (attempt 2 there), read vout at the ends of T3 of frames 1 to 5 within 0.1 uV of the same runs through the transient fallback. The `optran` line stays as the fallback.
 
-With the leaner shifters (`level-shifter-fourth-window.md`), the stepping failed again in part of the runs, now at tt as well: at reltol 3e-4, the nominal `convert` run lost both of its operating points to the fallback, and so did 7 of 16 baseline mismatch samples at tt. Each fallback costs about 50 CPU-s with Sparse 1.3 and about 25 CPU-s with KLU. `.nodeset` on every shifter's latch and stage nodes at the level that its control gives in the safe state made baseline samples 1 to 4 converge by dynamic gmin stepping with Sparse 1.3 (samples 1 and 4 had not), but the nominal `convert` run still failed. With KLU as the solver, the nominal run converged and samples 1 and 4 failed again, so whether gmin stepping ends turns on the pivoting. Attempts that did not help, each an operating point alone of sample 1 at tt: a DC iteration limit of 300 and of 1000, 50 gmin steps, and the transient operating point without any stepping, which stopped on 'timestep too small' at the sequencer's inverted half toggle (n27). The transient operating point succeeds only after source stepping has run, so `optran 1 1 1` stays. The fault is left open: part of the runs still reach their operating point only through the fallback.
+With the leaner shifters (`level-shifter-fourth-window.md`), the stepping failed again in part of the runs, now at tt as well: at reltol 3e-4, the nominal `convert` run lost both of its operating points to the fallback, and so did 7 of 16 baseline mismatch samples at tt. Each fallback costs about 50 CPU-s with Sparse 1.3 and about 25 CPU-s with KLU. `.nodeset` on every shifter's latch and stage nodes at the level that its control gives in the safe state made baseline samples 1 to 4 converge by dynamic gmin stepping with Sparse 1.3 (samples 1 and 4 had not), but the nominal `convert` run still failed. With KLU as the solver, the nominal run converged and samples 1 and 4 failed again, so whether gmin stepping ends turns on the pivoting. Attempts that did not help, each an operating point alone of sample 1 at tt: a DC iteration limit of 300 and of 1000, 50 gmin steps, and the transient operating point without any stepping, which stopped on 'timestep too small' at the sequencer's inverted half toggle (n27). The transient operating point with the sources held succeeded only after source stepping had run.
+
+Fix: `optran 1 1 0 10n 20u 2u` in every full-circuit deck. Gmin stepping runs first, and where it fails the transient operating point ramps the supplies over its first 2 us, without source stepping. Operating points alone, KLU, reltol 3e-4: baseline sample 1 at tt took 63 CPU-s through the failed stepping and the old fallback, 52 CPU-s through failed gmin stepping and the ramp, and 28 CPU-s through the ramp alone; sample 2 at tt, the nominal `convert` deck at tt and sample 1 at ss_cold and ff_hot converged by gmin stepping in 11 to 17 CPU-s, against 26 to 31 CPU-s for the ramp alone. Every pair gave the same vout and agnd within 0.1 nV. A ramp over 1 us in 5 us of transient finished 'successfully' with vout 0.1 V short of its operating point, and 50 ns steps stopped on 'timestep too small', so the 10 ns steps and 20 us stay. About a third of the mismatch samples still spend the gmin stepping in vain.
