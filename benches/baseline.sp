@@ -5,11 +5,9 @@ ALKIS baseline: vout - agnd at Cx = 0 from rst_n, both DSE banks
 .include stimulus.spice
 
 .control
-* the operating point by gmin stepping, or where that fails, from 20 us of transient in 10 ns
-* steps with the supplies ramped over the first 2 us; source stepping is left out, since it
-* failed in every run where gmin stepping did (failure note 'Whole-circuit operating point
-* fails at ss_cold')
-optran 1 1 0 10n 20u 2u
+* should gmin and source stepping fail, the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
 save v(vout) v(agnd)
 tran 20n 12u 0 20n
 let vdiff = v(vout) - v(agnd)

@@ -7,11 +7,9 @@ ALKIS convert: vout at Cx = 0 and 2 pF from rst_n, the results of frames 1 and 2
 .include stimulus.spice
 
 .control
-* the operating point by gmin stepping, or where that fails, from 20 us of transient in 10 ns
-* steps with the supplies ramped over the first 2 us; source stepping is left out, since it
-* failed in every run where gmin stepping did (failure note 'Whole-circuit operating point
-* fails at ss_cold')
-optran 1 1 0 10n 20u 2u
+* should gmin and source stepping fail, the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) v(vdd) v(cref) v(cref_lo) v(xdut.gfb1) v(xdut.gsa2) v(xdut.gca1) v(xdut.geh)
 + v(xdut.gco1) v(xdut.gfb2) v(xdut.gel) v(xdut.gt3) v(xdut.gsa3) v(xdut.agcd)
 tran 20n 12u 0 20n

@@ -71,7 +71,7 @@ xw6 out2 0 cparasitic c=60f
 .control
 * where gmin and source stepping fail (ss_cold), the operating point comes from 20 us of
 * transient with the sources held, in 10 ns steps
-optran 1 1 0 10n 20u 2u
+optran 1 1 1 10n 20u 0
 save v(out1) v(out2) v(cref) v(cref_lo)
 let step = 0
 foreach value 0 2p

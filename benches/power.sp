@@ -6,11 +6,9 @@ ALKIS power: all supplies over frames 2 and 3 at Cx = 1 pF
 .param cx=1p
 
 .control
-* the operating point by gmin stepping, or where that fails, from 20 us of transient in 10 ns
-* steps with the supplies ramped over the first 2 us; source stepping is left out, since it
-* failed in every run where gmin stepping did (failure note 'Whole-circuit operating point
-* fails at ss_cold')
-optran 1 1 0 10n 20u 2u
+* should gmin and source stepping fail, the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
 save v(vdd) v(vddl) v(vref_s) i(vdd) i(vddl) i(vrefsrc)
 tran 20n 13u 0 20n
 let supply = -(v(vdd)*i(vdd) + v(vddl)*i(vddl) + v(vref_s)*i(vrefsrc))

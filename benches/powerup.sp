@@ -21,11 +21,9 @@ vrst rst_s 0 pwl(0 0 14u 0 14.005u {vddl})
 rrst rst_s rst_n 50
 
 .control
-* the operating point by gmin stepping, or where that fails, from 20 us of transient in 10 ns
-* steps with the supplies ramped over the first 2 us; source stepping is left out, since it
-* failed in every run where gmin stepping did (failure note 'Whole-circuit operating point
-* fails at ss_cold')
-optran 1 1 0 10n 20u 2u
+* should gmin and source stepping fail, the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
 option reltol=1e-4
 save v(vout) v(agnd) @n.xdut.xexc.xeh.nsg13_hv_nmos[ids] i(vdet)
 tran 20n 33u 0 20n

@@ -17,7 +17,7 @@ rphi2 phi2_s phi2 50
 rrst rst_s rst_n 50
 
 .control
-optran 1 1 0 10n 20u 2u
+optran 1 1 1 10n 20u 0
 option reltol=1e-4
 save v(vout) v(agnd)
 tran 20n 12u 0 20n

@@ -8,11 +8,9 @@ ALKIS supply: baseline at Cx = 0 at vdd = 3.0 and 3.6 V from rst_n, both DSE ban
 .include stimulus.spice
 
 .control
-* the operating point by gmin stepping, or where that fails, from 20 us of transient in 10 ns
-* steps with the supplies ramped over the first 2 us; source stepping is left out, since it
-* failed in every run where gmin stepping did (failure note 'Whole-circuit operating point
-* fails at ss_cold')
-optran 1 1 0 10n 20u 2u
+* should gmin and source stepping fail, the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
 option reltol=1e-4
 save v(vout) v(agnd) v(vdd)
 

@@ -9,7 +9,7 @@ ALKIS tenframes: vout at Cx = 2 pF at the end of T3 of frames 2 to 10, from rst_
 .param cx=2p
 
 .control
-optran 1 1 0 10n 20u 2u
+optran 1 1 1 10n 20u 0
 option reltol=1e-4
 save v(vout) v(agnd)
 tran 20n 40u 0 20n

@@ -5,11 +5,9 @@ ALKIS transfer: vout at Cx = 0, 0.5, 1, 1.5 and 2 pF from rst_n, both DSE banks
 .include stimulus.spice
 
 .control
-* the operating point by gmin stepping, or where that fails, from 20 us of transient in 10 ns
-* steps with the supplies ramped over the first 2 us; source stepping is left out, since it
-* failed in every run where gmin stepping did (failure note 'Whole-circuit operating point
-* fails at ss_cold')
-optran 1 1 0 10n 20u 2u
+* should gmin and source stepping fail, the operating point comes from 20 us of
+* transient with the sources held, in 10 ns steps
+optran 1 1 1 10n 20u 0
 save v(vout) v(agnd) v(cref) v(cref_lo)
 let step = 0
 foreach value 0 0.5p 1p 1.5p 2p

@@ -225,7 +225,7 @@ vexc exc 0 0
 cl1 out1 0 2p
 cl2 out2 0 2p
 """ + inline(ROOT / "benches/electrodes.spice")
-    control = ["optran 1 1 0 10n 20u 2u", "save v(out1) v(out2)", "tran 10n 21u 0 10n"]
+    control = ["optran 1 1 1 10n 20u 0", "save v(out1) v(out2)", "tran 10n 21u 0 10n"]
     for level, start in ((0, 8), (1, 16)):
         for name, detector, at in (("az2", 2, 0.99), ("ct2", 2, 1.99), ("hd2", 2, 2.99),
                                    ("az1", 1, 2.99), ("ct1", 1, 3.99), ("hd1", 1, 4.99)):
@@ -277,7 +277,7 @@ rload vout 0 1T
     # Both levels are read in frames 1 and 2, each in a run of its own from rst_n, as the
     # full-circuit benches read vout.
     control = """
-optran 1 1 0 10n 20u 2u
+optran 1 1 1 10n 20u 0
 save v(vout) v(agnd)
 foreach level 0 1
   if $level = 1

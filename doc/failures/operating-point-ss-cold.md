@@ -10,4 +10,6 @@ Later the stepping was made to work. Op-only runs of the front end at ss_cold, e
 
 With the leaner shifters (`level-shifter-fourth-window.md`), the stepping failed again in part of the runs, now at tt as well: at reltol 3e-4, the nominal `convert` run lost both of its operating points to the fallback, and so did 7 of 16 baseline mismatch samples at tt. Each fallback costs about 50 CPU-s with Sparse 1.3 and about 25 CPU-s with KLU. `.nodeset` on every shifter's latch and stage nodes at the level that its control gives in the safe state made baseline samples 1 to 4 converge by dynamic gmin stepping with Sparse 1.3 (samples 1 and 4 had not), but the nominal `convert` run still failed. With KLU as the solver, the nominal run converged and samples 1 and 4 failed again, so whether gmin stepping ends turns on the pivoting. Attempts that did not help, each an operating point alone of sample 1 at tt: a DC iteration limit of 300 and of 1000, 50 gmin steps, and the transient operating point without any stepping, which stopped on 'timestep too small' at the sequencer's inverted half toggle (n27). The transient operating point with the sources held succeeded only after source stepping had run.
 
-Fix: `optran 1 1 0 10n 20u 2u` in every full-circuit deck. Gmin stepping runs first, and where it fails the transient operating point ramps the supplies over its first 2 us, without source stepping. Operating points alone, KLU, reltol 3e-4: baseline sample 1 at tt took 63 CPU-s through the failed stepping and the old fallback, 52 CPU-s through failed gmin stepping and the ramp, and 28 CPU-s through the ramp alone; sample 2 at tt, the nominal `convert` deck at tt and sample 1 at ss_cold and ff_hot converged by gmin stepping in 11 to 17 CPU-s, against 26 to 31 CPU-s for the ramp alone. Every pair gave the same vout and agnd within 0.1 nV. A ramp over 1 us in 5 us of transient finished 'successfully' with vout 0.1 V short of its operating point, and 50 ns steps stopped on 'timestep too small', so the 10 ns steps and 20 us stay. About a third of the mismatch samples still spend the gmin stepping in vain.
+Attempt: `optran 1 1 0 10n 20u 2u`, gmin stepping first and, where it failed, the transient operating point with the supplies ramped over its first 2 us, without source stepping. Operating points alone, KLU, reltol 3e-4: baseline sample 1 at tt took 63 CPU-s through the failed stepping and the old fallback, 52 CPU-s through failed gmin stepping and the ramp, and 28 CPU-s through the ramp alone, with the same vout and agnd within 0.1 nV. In whole runs the ramp failed. The model's switch block run at tt, whose gmin stepping fails, read CD1's output at 0.904 V at the end of auto-zero against 1.000 V through source stepping and the fallback, and did not follow the ground's 125 mV step, so `model_sensitivity` read 20.7 %. In `drift`, whose first operating point went through the ramp, the run at 27 C read vout - agnd at 0.92 V and the run at 105 C stopped on 'timestep too small' at n27. ngspice's own notes on `optran` call the supply ramp not yet established. The ramp was dropped, and every deck keeps `optran 1 1 1 10n 20u 0`. The fault stays open: about a third of the mismatch samples still reach their operating point through the fallback, about 60 CPU-s each with KLU.
+
+Two more attempts, each an operating point alone of the baseline's mismatch samples 1 to 16 at tt with `optran 1 1 0`: with the dynamic gmin stepping's factor at its default of 10, samples 1, 4, 13 and 15 failed; with a factor of 2, samples 5, 7, 8, 10 and 16 failed and 1, 4, 13 and 15 converged, each to the same vout within 0.1 nV. With 10 and 50 gmin steps instead of the dynamic stepping, all six samples tried failed on a singular matrix at a high-voltage device's internal bulk node. Which samples converge turns on the path of the stepping and not on its step, so the default stays.
