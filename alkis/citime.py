@@ -1,8 +1,10 @@
 """Wall and CPU time of each bench's runs, from the run folders that signoff leaves.
 
-signoff writes run.log.cmd as it starts a run and closes run.log when the run ends, so their
-times give the run's wall time. A run's CPU time is that of the processes that worked in its
-folder, as alkis.cpumeter sampled them during the build.
+signoff writes run.log.cmd (command.log.cmd for a command bench) as it starts a run and closes
+run.log (command.log) when the run ends, so their times give the run's wall time. A run's CPU
+time is that of the processes that worked in its folder, as alkis.cpumeter sampled them during
+the build. A folder named faults holds one run for each planted fault, with all that the fault's
+copy of the project ran below it.
 
     python3 -m alkis.citime METER FOLDER [FOLDER ...]
 """
@@ -44,11 +46,11 @@ def runs(root, processes):
     """(bench, corner, wall s, CPU s or None) of each run under a folder of signoff's 'spec' runs."""
     root = Path(root)
     found = []
-    for command in sorted(root.rglob("run.log.cmd")):
+    for command in sorted([*root.rglob("run.log.cmd"), *root.rglob("command.log.cmd")]):
         folder = command.parent
-        log = folder / "run.log"
+        log = command.with_suffix("")
         if not log.exists():
-            raise TimeError(f"{folder} has no run.log: the run did not finish")
+            raise TimeError(f"{folder} has no {log.name}: the run did not finish")
         parts = folder.relative_to(root).parts
         if len(parts) < 2:
             raise TimeError(f"{folder} is not a BENCH/CORNER run folder")
@@ -61,12 +63,26 @@ def runs(root, processes):
     return found
 
 
-def table(found):
-    """A markdown table: bench and corner, runs, wall a run, wall and CPU in all."""
+def fault_runs(root, processes):
+    """(fault, "", wall s, CPU s or None) of each planted fault's run under signoff's faults folder."""
+    root = Path(root)
+    found = []
+    for folder in sorted(path for path in root.iterdir() if path.is_dir()):
+        command, log = folder / "run.log.cmd", folder / "run.log"
+        if not command.exists() or not log.exists():
+            raise TimeError(f"{folder} has no run.log.cmd and run.log: the fault's run did not finish")
+        found.append((folder.name, "", log.stat().st_mtime - command.stat().st_mtime, cpu_seconds(folder, processes)))
+    if not found:
+        raise TimeError(f"no fault runs under {root}")
+    return found
+
+
+def table(found, what="bench"):
+    """A markdown table: bench (or fault) and corner, runs, wall a run, wall and CPU in all."""
     groups = defaultdict(list)
     for bench, corner, wall, cpu in found:
         groups[bench, corner].append((wall, cpu))
-    lines = ["| bench | corner | runs | wall a run (s) | wall in all (s) | CPU in all (s) |",
+    lines = [f"| {what} | corner | runs | wall a run (s) | wall in all (s) | CPU in all (s) |",
              "|---|---|---|---|---|---|"]
     totals = [0.0, 0.0, 0]
     for (bench, corner), entries in sorted(groups.items(), key=lambda item: -sum(wall for wall, _ in item[1])):
@@ -91,8 +107,15 @@ def main(argv=None):
         return 2
     try:
         processes = meter(argv[0])
+        tabled = 0.0
         for folder in argv[1:]:
-            print(f"{folder}\n\n{table(runs(folder, processes))}\n")
+            planted = Path(folder).name == "faults"
+            found = (fault_runs if planted else runs)(folder, processes)
+            tabled += sum(cpu for _, _, _, cpu in found if cpu is not None)
+            print(f"{folder}\n\n{table(found, 'fault' if planted else 'bench')}\n")
+        sampled = sum(cpu for _, cpu in processes)
+        print(f"CPU time sampled in all: {sampled:,.0f} s, of which {tabled:,.0f} s in the runs above and "
+              f"{sampled - tabled:,.0f} s in the build, the tests and signoff's other checks")
     except (OSError, TimeError) as error:
         print(f"alkis.citime: {error}", file=sys.stderr)
         return 1

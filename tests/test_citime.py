@@ -44,6 +44,42 @@ class TimeTable(unittest.TestCase):
         self.assertEqual(found[2][3], 295.0)
         self.assertIsNone(found[0][3])
 
+    def test_a_command_bench_is_a_run(self):
+        start = time.time() - 1000
+        folder = Path(self.root, "model", "tt")
+        folder.mkdir(parents=True)
+        (folder / "command.log.cmd").write_text("python3 -m model.bench agreement\n")
+        (folder / "command.log").write_text("done\n")
+        os.utime(folder / "command.log.cmd", (start, start))
+        os.utime(folder / "command.log", (start + 250, start + 250))
+        self.meter.write_text(f"folder\tcpu_s\tcommand\n{folder.resolve()}\t370\tngspice -b dse.sp\n")
+        found = citime.runs(self.root, citime.meter(self.meter))
+        self.assertEqual(len(found), 1)
+        self.assertEqual(found[0][:2], ("model", "tt"))
+        self.assertAlmostEqual(found[0][2], 250, delta=0.01)
+        self.assertEqual(found[0][3], 370.0)
+        (folder / "command.log").unlink()
+        with self.assertRaises(citime.TimeError):
+            citime.runs(self.root, [])
+
+    def test_each_fault_is_one_run_with_all_below_it(self):
+        start = time.time() - 1000
+        faults = Path(self.folder.name, "faults")
+        fault = run_folder(faults, "halved_cf", "", start, 200)
+        run_folder(fault, "run/spec/model_blocks", "tt", start, 100)
+        self.meter.write_text("folder\tcpu_s\tcommand\n"
+                              f"{(fault / 'run/spec/model_blocks/tt').resolve()}\t150\tngspice\n"
+                              f"{fault.resolve()}\t2\tpatch\n")
+        found = citime.fault_runs(faults, citime.meter(self.meter))
+        self.assertEqual(len(found), 1)
+        self.assertEqual(found[0][:2], ("halved_cf", ""))
+        self.assertAlmostEqual(found[0][2], 200, delta=0.01)
+        self.assertEqual(found[0][3], 152.0)
+        self.assertIn("| fault | corner |", citime.table(found, "fault"))
+        (fault / "run.log").unlink()
+        with self.assertRaises(citime.TimeError):
+            citime.fault_runs(faults, [])
+
     def test_table_says_which_runs_were_not_sampled(self):
         text = citime.table([("convert", "tt", 300.0, 295.0), ("convert", "tt", 310.0, None)])
         self.assertIn("| convert | tt | 2 | 300 to 310 | 610 | 295 (1 runs not sampled) |", text)
