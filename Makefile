@@ -118,9 +118,9 @@ powerup: netlists
 # Supply rejection, outside CI: Cx = 0 with a 100 mV sine on vdd at four frequencies at typical,
 # and its table in doc/datasheet.md. RUN names the run.
 ripple: netlists
-	@test -n "$(RUN)" || { echo "make ripple RUN='...': name the run, as the datasheet will"; exit 1; }
+	@test -n "$$RUN" || { echo "make ripple RUN='...': name the run, as the datasheet will"; exit 1; }
 	signoff sim signoff/alkis.toml ripple --corner tt --at fripple=1k,10k,100k,1meg -j 4 --out build/ripple > build/ripple.log 2>&1 || { tail -n 20 build/ripple.log; exit 1; }
-	$(PYTHON) -m alkis.datasheet ripple "$(RUN)" build/ripple
+	$(PYTHON) -m alkis.datasheet ripple "$$RUN" build/ripple
 
 # Real-number model and error budget, outside CI. The block runs of model/blocks.py give the
 # parameters at typical and seven temperatures (model/records.toml), and the plots need matplotlib.
@@ -155,8 +155,9 @@ flow:
 	$(PYTHON) flow/run.py
 
 # The datasheet's generated tables, the README's results and the datasheet's curves, from the
-# whole run left in build/ by make check. RUN names that run; the curves need matplotlib.
+# whole run left in build/ by make check. RUN names that run; the curves need matplotlib. The
+# recipes read RUN from the environment, so that backquotes in it stay text.
 datasheet:
-	@test -n "$(RUN)" || { echo "make datasheet RUN='...': name the run that made the figures"; exit 1; }
-	$(PYTHON) -m alkis.datasheet "$(RUN)" build
+	@test -n "$$RUN" || { echo "make datasheet RUN='...': name the run that made the figures"; exit 1; }
+	$(PYTHON) -m alkis.datasheet "$$RUN" build
 	$(PYTHON) -m alkis.plots build/signoff/alkis doc/plots

@@ -146,7 +146,7 @@ review of the plan for the drawn core, and Y1 to Y3 from the review of CI's cost
      - The baseline moves with the supply, by about -0.45 mV per volt, which makes ff_hot the weakest baseline margin.
      - costs margin on a binding row
      - A run at tt with 3.0 and 3.6 V split vout into the detectors' part, formed from their sampled outputs, and the DSE's own: the detectors' difference moved from +1.5 to -2.5 uV, the DSE's from +51 to -188 uV. The term is the charge that the DSE's switches put on its summing node, whose summing-node dummies nulled charges of different shapes at 3.3 V only. The core's layout keeps the two halves mirrored, so that the detectors' part stays small. The dummies now null the slope, and wider bottom-plate switches on capacitors 1 and 2 cancel the part that does not follow vdd (failure note 'Baseline that fell with the supply').
-     - ``supply`` reads the baseline at 3.0 and 3.6 V in one run: +0.017 mV/V at tt, against -0.408 mV/V before. ``baseline`` holds the row.
+     - The project's row ``supply`` reads the baseline at 3.0 and 3.6 V in one run at tt and holds the slope within 0.1 mV/V: -0.0124 mV/V in the clean-clone run of f1880a2, against -0.408 mV/V before. ``baseline`` holds the window at every corner.
    * - V4
      - The gap from the critical group's off to the opening group's start is 10.3 ns at tt but 6.7 ns at ff_hot, and nothing held it.
      - a break-before-make order that could be lost unnoticed
@@ -195,15 +195,15 @@ review of the plan for the drawn core, and Y1 to Y3 from the review of CI's cost
    * - Y1
      - A clean-clone CI of 017e8bb took 2,793 s of wall time and 19,474 s of user CPU on 8 cores. On a 2-core machine the CPU alone is past CI's 120 minutes, so nothing could land there.
      - breaks CI on a smaller machine
-     - Fewer MOSFETs in the shifters and the sequencer (777 to {MOS}), the first result after reset settled so that benches run 12 us instead of 16 us, nodesets that let ss_cold converge by gmin stepping, reltol 3e-4 where a check against 3e-5 allows it, and the analog configuration's row on the core alone.
-     - ``.ci/run`` prints its wall and user CPU time and a table of each bench's runs with their wall and CPU time; the README's CI time section holds it for {CIRUN}.
+     - Fewer MOSFETs in the shifters and the sequencer (777 to 639), the first result after reset settled so that benches run 12 us instead of 16 us, nodesets that let most operating points converge by gmin stepping, KLU as the linear solver, reltol 3e-4 where a check against 3e-5 allows it, and the analog configuration's row on the core alone.
+     - ``.ci/run`` prints its wall and user CPU time and a table of each bench's runs with their wall and CPU time; the README's CI time section holds it for the clean-clone runs of f1880a2 (1815 s, 12,592 CPU-s) and 7f3f52d (1673 s, 11,430 CPU-s). Both miss 25 minutes and 150 CPU-minutes, which stays in ``signoff/pending``.
    * - Y2
      - The result of frame 1 read 122.70 mV at 2 pF against 124.15 mV from frame 3 on, 1.2 % low, so every full-circuit bench paid a fourth frame.
      - costs CI time; a first result a user can't take
      - The safe state closes the DSE output switch, so vout starts from agnd, and the DSE op-amp's extra Miller capacitance is off in auto-zero (failure note 'First result after reset read low').
-     - The project's row ``powerup`` holds the first result after a late reset within 0.1 % of full scale; ``tenframes`` at tt reads frames 2 to 10 ({TENFRAMES}).
+     - The project's row ``powerup`` holds the first result after a late reset within 0.1 % of full scale; ``tenframes`` at tt, run on the clone of f1880a2 after its CI run, read the result of frame 1 at 124.305 mV, of frame 2 at 124.250 mV and of frames 3 to 9 at 124.266 to 124.269 mV, a spread of 55 uV or 0.044 % of full scale.
    * - Y3
      - The baseline fell by 0.36 to 0.41 mV per volt of vdd at every process, so a next stage on a 3.6 V supply saw a baseline 0.2 mV lower than on 3.0 V, and ff_hot was the weakest binding margin.
      - costs margin on a binding row
      - As V3: summing-node dummies sized to null the slope with vdd, and wider bottom-plate switches on capacitors 1 and 2 for the part that does not follow it.
-     - The project's row ``supply`` at tt (at most 0.1 mV/V): {SUPPLY}. The baseline row's ff_hot window: {FFHOT}.
+     - The project's row ``supply`` at tt (at most 0.1 mV/V): -0.0124 mV/V in the clean-clone run of f1880a2. The baseline row's ff_hot window in the same run: -0.003 to +0.152 mV, against -0.358 to -0.147 mV before.

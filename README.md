@@ -16,43 +16,44 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit c60e399, started 2026-12-23 18:36 UTC and green in 2639 s. Both `signoff run signoff/alkis.toml` and `signoff run signoff/alkis_core.toml` ended in SIGNOFF PASS, and `signoff/pending` holds the eight-electrode multiplexing, which is not built, and the CI time, which misses the specification's 30-minute aim. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
+Every figure below comes from one `.ci/run` on a clean clone of commit f1880a2, started 2026-12-24 05:03 UTC and green in 1815 s. Both `signoff run signoff/alkis.toml` and `signoff run signoff/alkis_core.toml` ended in SIGNOFF PASS. That clone lay where `../shared` was not beside it, so signoff's lock check had nothing to compare; the clean-clone run of 7f3f52d, which differs from f1880a2 only in the time table's script and the pending list, compared the lock, passed it and ended in SIGNOFF PASS for both configurations too, in 1673 s, but its results were lost to a later build in its folder before the tables were written. `signoff/pending` holds the eight-electrode multiplexing, which is not built, and the CI time, which misses 25 minutes and 150 CPU-minutes. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
 
 <!-- results begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-From the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, green in 2639 s.
+From the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s.
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
 | function_tt | 118.75 to 131.25 mV | tt 124.5 mV | transistors, extracted core | convert |
-| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.4; ff_hot 124.5 mV | transistors, extracted core | convert |
-| sensitivity | -2 to 2 % | tt -0.432; ss_cold -0.4672; ff_hot -0.4244 % | transistors, extracted core | transfer |
-| baseline | -0.5 to 0.5 mV | tt -0.1553 to 0.000998; ss_cold 0.02128 to 0.1305; ff_hot -0.3579 to -0.1475 mV | transistors, extracted core | baseline, 16 samples |
-| drift | at most 3 fF | tt 0.1579 fF | transistors, extracted core | drift |
-| linearity | at most 0.2 % of full scale | tt 0.001514; ss_cold 0.002818; ff_hot 0.00106 % of full scale | transistors, extracted core | transfer |
-| settling | at most 0.1 % | tt 0.02024; ss_cold 0.01776; ff_hot 0.01168 % | transistors, extracted core | settling |
+| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.6; ff_hot 124.5 mV | transistors, extracted core | convert |
+| sensitivity | -2 to 2 % | tt -0.4067; ss_cold -0.354; ff_hot -0.3962 % | transistors, extracted core | transfer |
+| baseline | -0.5 to 0.5 mV | tt -0.0984 to 0.0796; ss_cold -0.1324 to -0.02077; ff_hot -0.003236 to 0.1515 mV | transistors, extracted core | baseline, 16 samples |
+| drift | at most 3 fF | tt 0.5959 fF | transistors, extracted core | drift |
+| linearity | at most 0.2 % of full scale | tt 0.005773; ss_cold 0.005558; ff_hot 0.003865 % of full scale | transistors, extracted core | transfer |
+| settling | at most 0.1 % | tt 0.0188; ss_cold 0.0168; ff_hot 0.01048 % | transistors, extracted core | settling |
 | detector_pm | at least 55 degree | tt 95.23; ss_cold 94.6; ff_hot 96.37 degree | transistors, extracted core | loop |
 | startup | 0.95 to 1.05 | tt 1; ss_cold 1; ff_hot 1 | transistors, schematic | startup |
-| power | at most 8 mW | tt 5.662 mW | transistors, extracted core | power |
+| power | at most 8 mW | tt 5.646 mW | transistors, extracted core | power |
 | noise | at most 2 fF rms (stretch) | tt 1.658; ss_cold 1.393; ff_hot 1.961 fF rms | estimate from .noise, extracted core | noise |
 | ref_buffer_pm | at least 55 degree | tt 75.21; ss_cold 76.15; ff_hot 74.14 degree | transistors, schematic | buffer_loop |
 | agnd_buffer_pm | at least 55 degree | tt 72.13; ss_cold 73.41; ff_hot 70.75 degree | transistors, schematic | buffer_loop |
-| dse_pm | at least 55 degree | tt 97.64; ss_cold 98.7; ff_hot 96.07 degree | transistors, schematic | dse_loop |
-| model_agreement | -0.5 to 0.5 % | tt 0.07082; ss_cold 0.09714; ff_hot 0.0422 % | model against transistors, extracted core | model |
+| dse_pm | at least 55 degree | tt 73.23; ss_cold 74.63; ff_hot 71 degree | transistors, schematic | dse_loop |
+| model_agreement | -0.5 to 0.5 % | tt 0.08744; ss_cold 0.08712; ff_hot 0.04115 % | model against transistors, extracted core | model |
 | logic_bench | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
 | logic_reset | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
 | flow_routing | at most 0 | 0 | routed sequencer, OpenROAD | flow |
-| flow_setup_slow | at least 0 ns | 8.243 ns | routed sequencer, OpenROAD | flow |
-| flow_hold_slow | at least 0 ns | 0.4482 ns | routed sequencer, OpenROAD | flow |
-| flow_setup_fast | at least 0 ns | 9.268 ns | routed sequencer, OpenROAD | flow |
-| flow_hold_fast | at least 0 ns | 0.1919 ns | routed sequencer, OpenROAD | flow |
+| flow_setup_slow | at least 0 ns | 8.284 ns | routed sequencer, OpenROAD | flow |
+| flow_hold_slow | at least 0 ns | 0.4429 ns | routed sequencer, OpenROAD | flow |
+| flow_setup_fast | at least 0 ns | 9.284 ns | routed sequencer, OpenROAD | flow |
+| flow_hold_fast | at least 0 ns | 0.1897 ns | routed sequencer, OpenROAD | flow |
 | core_area | reported (stretch) | 174,851 um2 | layout | layout |
-| drift_mismatch | at most 3 fF | tt sample 1 0.167; tt sample 2 0.2409; tt sample 3 0.1953; tt sample 4 0.1377 fF | transistors, extracted core | drift, 4 samples |
-| vout_hold | at most 0.1 % of full scale | tt 0.06376; ss_cold 0.06848; ff_hot 0.0472 % of full scale | transistors, extracted core | convert |
-| group_gap | at least 3 ns | tt 8.95; ss_cold 13.92; ff_hot 5.41 ns | transistors, extracted core | convert |
-| powerup | at most 0.1 % of full scale | tt 0.07624 % of full scale | transistors, extracted core | powerup |
-| model_sensitivity | -2 to 2 % | tt -0.3618; ss_cold -0.3713; ff_hot -0.3825 % | model, parameters from block runs | model_blocks |
-| sensitivity_extracted | -2 to 2 % | tt -0.4347; ss_cold -0.4694; ff_hot -0.4247 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
+| drift_mismatch | at most 3 fF | tt sample 1 1.008; tt sample 2 0.5846; tt sample 3 0.5433; tt sample 4 0.7608 fF | transistors, extracted core | drift, 4 samples |
+| vout_hold | at most 0.1 % of full scale | tt 0.05504; ss_cold 0.04744; ff_hot 0.04232 % of full scale | transistors, extracted core | convert |
+| group_gap | at least 3 ns | tt 8.4; ss_cold 15.74; ff_hot 3.53 ns | transistors, extracted core | convert |
+| supply | -0.1 to 0.1 mV/V | tt -0.0124 mV/V | transistors, extracted core | supply |
+| powerup | at most 0.1 % of full scale | tt 0.03088 % of full scale | transistors, extracted core | powerup |
+| model_sensitivity | -2 to 2 % | tt -0.3178; ss_cold -0.2654; ff_hot -0.3534 % | model, parameters from block runs | model_blocks |
+| sensitivity_extracted | -2 to 2 % | tt -0.3744; ss_cold -0.3525; ff_hot -0.4262 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
 <!-- results end -->
 
 <!-- faults begin -->
@@ -61,32 +62,45 @@ From the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, 
 |---|---|---|
 | no_startup | start-up devices removed from `bias.sch` | pass: caught by spec:startup: 3.644182e-08 (at least 0.95, at most 1.05) at ss_cold; 3 values from 3.6442e-08 to 0.99995, 2 outside |
 | bank_b_sample_frame | bank B's sampling switches follow the frame toggle uninverted | pass: caught by spec:logic_bench: 658 (at most 0) at tt |
-| bank_b_sample_open | one bank B capacitor of the DSE off out2 | pass: caught by spec:function_tt: 93.3073 mV (at least 118.75, at most 131.25) at tt |
-| halved_cf | the DSE's CF built from two units instead of four | pass: caught by spec:model_sensitivity: 99.1871 % (at least -2, at most 2) at ff_hot; 3 values from 98.998 to 99.187, 3 outside |
+| halved_cf | the DSE's CF built from two units instead of four | pass: caught by spec:model_sensitivity: 99.4644 % (at least -2, at most 2) at ss_cold; 3 values from 99.275 to 99.464, 3 outside |
+| bank_b_sample_open | one bank B capacitor of the DSE off out2 | pass: caught by spec:function_tt: 93.3686 mV (at least 118.75, at most 131.25) at tt |
 | det_via_missing | one det Via3 of CD2 left out of the layout (`alkis_core.toml`) | pass: caught by lvs:alkis_core: 43 nets in the layout, 42 in the schematic; in the layout, port det lacks 1 sg13_hv_nmos source/drain; unmatched nets of the layout: net@(160.54,15.5) (1 sg13_hv_nmos source/drain) |
 <!-- faults end -->
 
-The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner. That table predates the mend of the DSE's summing-node charge, after which `benches/supply.sp` reads the baseline at 3.0 and 3.6 V in one run and gives +0.017 mV/V at typical (`doc/failures/dse-supply-term.md`).
+The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core before the fingers were merged) keep every block working and every row they run met; the baseline there falls by about 0.4 mV per volt of supply at every process corner. That table predates the mend of the DSE's summing-node charge (`doc/failures/dse-supply-term.md`). The project's row `supply` now reads the baseline at 3.0 and 3.6 V in one run at typical and holds its slope within 0.1 mV/V: -0.0124 mV/V in the run above, and the baseline's window at ff_hot moved from -0.358 to -0.147 mV to -0.003 to +0.152 mV.
 
 ### CI time
 
-The run above took 2639 s of wall time on the 8 cores, with both configurations side by side: 2340 s for the rows of `alkis.toml` and 288 s for its planted faults, which start once every row is done. The wall time of each run below is from the creation and last change of its folder.
+CI is to finish within 25 minutes and 150 CPU-minutes on 8 cores, so that a 2-core machine can still run it within 120 minutes. The clean-clone run of 7f3f52d, started 2026-12-24 05:41 UTC with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, took 1673 s of wall time and 11,430 s of user CPU (190 CPU-minutes); the run of f1880a2 above, with the same circuits and benches, took 1815 s and 12,592 s. Both miss the aim, which stays in `signoff/pending`. Before, the clean-clone run of 017e8bb took 2,793 s and 19,474 s, and that of c60e399 2,639 s of wall time, with no CPU time taken per run.
 
-| bench | runs | wall a run (s) | wall in all (s) |
-|---|---|---|---|
-| baseline (16 samples at each of three corners) | 48 | 101 to 254 | 7,623 |
-| transfer (five points at each corner) | 3 | 901 to 1,183 | 2,988 |
-| drift and drift_mismatch (three temperatures in a run) | 5 | 442 to 494 | 2,291 |
-| two-point transfer of `alkis_core.toml` | 3 | 685 to 737 | 2,115 |
-| convert | 3 | 414 to 578 | 1,411 |
-| model (block runs beside the front end at 0 and 2 pF) | 3 | 320 to 512 | 1,181 |
-| settling | 3 | 285 to 414 | 988 |
-| model_blocks (block runs and the model) | 3 | 150 to 187 | 525 |
-| power, powerup | 2 | 181, 193 | 374 |
-| flow, logic, loop, dse_loop, buffer_loop, noise, startup | 17 | 2 to 87 | 202 |
-| planted faults, after the rows (bank_b_sample_open's convert at tt the longest) | 9 | | 288 for the check |
+The table is what `.ci/run` of 7f3f52d printed (`alkis.citime`): each run's wall time from its folder's logs, its CPU time from `alkis.cpumeter`, which samples every process in the project's folders once a second. The before column is the wall time of the same bench in the run of c60e399, from its folders; CPU time per run was not taken then. logic and flow run from the project's root and the flow's own folder, so their CPU time is not sampled.
 
-The same commit's parent ec549c0 (which differs only in documents) took 3266 s an hour earlier, every bench about 30 % slower with nothing else on the machine, and 5b1a0d8, with the model's block runs still one after another, 2667 s. We put the spread down to the host's speed. The 45-minute bound therefore holds with little margin, and the specification's 30-minute aim is not met.
+| bench | runs | wall a run (s), tt / ss_cold / ff_hot | CPU (s), tt / ss_cold / ff_hot | CPU in all (s) | before: wall in all (s) |
+|---|---|---|---|---|---|
+| baseline | 16 a corner | 68 to 144 / 72 to 118 / 60 to 94 | 1,428 / 1,484 / 1,150 | 4,062 | 7,623 |
+| drift and drift_mismatch | 5 at tt | 359 to 445 | 1,743 | 1,743 | 2,291 |
+| transfer | 1 a corner | 396 / 601 / 413 | 375 / 576 / 386 | 1,337 | 2,988 |
+| model | 1 a corner | 229 / 319 / 232 | 337 / 435 / 329 | 1,101 | 1,181 |
+| convert | 1 a corner | 168 / 265 / 177 | 148 / 237 / 150 | 535 | 1,411 |
+| settling | 1 a corner | 184 / 298 / 219 | 146 / 233 / 153 | 532 | 988 |
+| model_blocks | 1 a corner | 114 / 125 / 95 | 166 / 184 / 148 | 498 | 525 |
+| supply | 1 at tt | 221 | 198 | 198 | new |
+| powerup, power | 1 each at tt | 178, 128 | 157, 83 | 240 | 374 |
+| transfer of `alkis_core.toml` | 1 a corner | 72 / 72 / 63 | 52 / 51 / 47 | 150 | 2,115 |
+| loop, buffer_loop, dse_loop, noise, startup | 1 each a corner | 2 to 21 | | 113 | 202 with flow and logic |
+| flow, logic | 1 each | 96, 21 | not sampled | | |
+| planted faults, after the rows | 5 | 4 to 221 | halved_cf 489, bank_b_sample_open 217 | 714 | 288 for the check |
+
+The sampler found 11,313 CPU-s in all, 11,225 of them in the runs above. One baseline sample at tt took 155 CPU-s before and 89 on average in this run: 65 CPU-s where the operating point converged by gmin stepping and 119 where it came from the transient fallback, each measured alone. What brought it down:
+
+- 639 MOSFETs instead of 777, in leaner shifters and a smaller sequencer (see Level shifters below).
+- The first result after reset settles, so the full-circuit benches read frames 1 and 2 in 12 us instead of frames 2 and 3 in 16 us (`doc/failures/first-result-after-reset.md`).
+- reltol 3e-4 in every bench whose check against 3e-5, recorded in its header, moves no figure by more than a tenth of its limit; drift, supply, powerup, tenframes and ripple keep 1e-4.
+- KLU as the linear solver in the transient benches, which cut a baseline sample from 82 to 64 CPU-s with the result within 0.2 uV (`benches/frontend.spice`).
+- Nodesets on the signal path and on each shifter's latch, so that most operating points converge by gmin stepping (`doc/failures/operating-point-ss-cold.md`).
+- The row `sensitivity_extracted` on the core alone (`benches/core.sp`), 150 CPU-s for its three corners against 2,115 s of wall time before.
+
+Tried and dropped, each on baseline samples at tt: a transient operating point with the supplies ramped, which gave wrong operating points in the model's switch block run and in drift; other factors and step counts of the gmin stepping, which only moved the failures to other samples; trtol 15, 17 % less CPU but vout moved by 37 to 83 uV; trapezoidal integration, 18 % less CPU on one sample but vout moved by 15 and 44 uV against gear at the same reltol, close to a tenth of the baseline limit, so gear stays; and a Newton iteration limit of 20 and 40 a time step, which changed no iteration count, since the rejected steps are those of the truncation error. What is left: the 48 baseline runs take 36 % of the CPU, drift at reltol 1e-4 15 %, and in the run of f1880a2, 35 operating points came from the transient fallback, 32 of them in runs that hold the sequencer and the shifters (12 in the baseline, 7 in drift), at about 50 CPU-s more each.
 
 ## Using it
 

@@ -1,6 +1,6 @@
 # ALKIS capacitance front end
 
-ALKIS reads the capacitance Cx between a source and a detecting electrode of an electrical capacitance tomography sensor, each electrode carrying 150 pF of cable and electrode stray. It gives vout - agnd = Cx x 62.5 mV/pF for Cx of 0 to 2 pF (125 mV at full scale), with a baseline at Cx = 0 within 0.36 mV at every corner, untrimmed, as mean plus and minus 3 sigma of 16 mismatch samples. It is built on IHP SG13G2 with sg13_hv devices on a 3.0 to 3.6 V analog supply, a 1.2 V sequencer on sg13g2_stdcell, and works from -40 to 105 C.
+ALKIS reads the capacitance Cx between a source and a detecting electrode of an electrical capacitance tomography sensor, each electrode carrying 150 pF of cable and electrode stray. It gives vout - agnd = Cx x 62.5 mV/pF for Cx of 0 to 2 pF (125 mV at full scale), with a baseline at Cx = 0 within 0.16 mV at every corner, untrimmed, as mean plus and minus 3 sigma of 16 mismatch samples. It is built on IHP SG13G2 with sg13_hv devices on a 3.0 to 3.6 V analog supply, a 1.2 V sequencer on sg13g2_stdcell, and works from -40 to 105 C.
 
 The technique is correlated double sampling in a pseudo-differential pair of switched-capacitor detectors, after "Analysis of Nonideal Effects on a Tomography-Based Switched-Capacitor Transducer" (Peng and Chan), sections II and III. The source electrode steps between a 1 V reference buffer and ground. One detector sees the rising step and the other the falling one, so their outputs move apart while their offsets and switch errors move together. Each detector stores its op-amp offset in an auto-zero phase, transfers Cx x 1 V onto a 16 pF feedback capacitor, and holds the result. A switched-capacitor stage (DSE), itself auto-zeroed, samples both detectors at the end of each transfer and hold and forms
 
@@ -44,13 +44,21 @@ A frame is one 4 us period of the clock with four 1 us phases. phi1 is high in T
 | T3 | charge transfer (falling step) | reset | CD1 | 0 V | samples out1, output switch closed |
 | T4 | hold | auto-zero | CD2 | 0 V | samples out1, auto-zero |
 
-Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. vout carries the result of frame n from the end of T2 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.075 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 3.1 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
+Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. vout carries the result of frame n from the end of T2 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.042 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 4.2 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
 
 After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, is within 0.1 % of full scale of the settled result (row `powerup`). The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
 
 Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. Between the last opening gate and the first closing gate at least 15 ns stay free for the electrode switches of a later eight-electrode channel, and every closing gate is on by 60 ns. Times are from the T2 to T3 edge of frame 3:
 
 <!-- timing begin -->
+<!-- written by python3 -m alkis.datasheet; do not edit -->
+`convert` at each corner in the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s, on the extracted core.
+
+| corner | critical group starts (ns) | critical group off (ns) | opening group starts (ns) | opening group off (ns) | closing group starts (ns) | closing group on (ns) | least gap (ns) | free for a fourth group (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.67 | 13.59 | 21.99 | 26.66 | 47.21 | 52.97 | 8.40 | 20.55 |
+| ss_cold | 7.83 | 16.38 | 32.12 | 37.16 | 53.74 | 59.12 | 15.74 | 16.58 |
+| ff_hot | 4.77 | 12.08 | 15.61 | 20.30 | 41.54 | 48.22 | 3.53 | 21.24 |
 <!-- timing end -->
 
 The row `group_gap` holds the least gap at 3 ns or more.
@@ -61,39 +69,40 @@ Each row is held at the three corners of the specification (tt at 3.3 V and 27 C
 
 <!-- results begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-From the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, green in 2639 s.
+From the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s.
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
 | function_tt | 118.75 to 131.25 mV | tt 124.5 mV | transistors, extracted core | convert |
-| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.4; ff_hot 124.5 mV | transistors, extracted core | convert |
-| sensitivity | -2 to 2 % | tt -0.432; ss_cold -0.4672; ff_hot -0.4244 % | transistors, extracted core | transfer |
-| baseline | -0.5 to 0.5 mV | tt -0.1553 to 0.000998; ss_cold 0.02128 to 0.1305; ff_hot -0.3579 to -0.1475 mV | transistors, extracted core | baseline, 16 samples |
-| drift | at most 3 fF | tt 0.1579 fF | transistors, extracted core | drift |
-| linearity | at most 0.2 % of full scale | tt 0.001514; ss_cold 0.002818; ff_hot 0.00106 % of full scale | transistors, extracted core | transfer |
-| settling | at most 0.1 % | tt 0.02024; ss_cold 0.01776; ff_hot 0.01168 % | transistors, extracted core | settling |
+| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.6; ff_hot 124.5 mV | transistors, extracted core | convert |
+| sensitivity | -2 to 2 % | tt -0.4067; ss_cold -0.354; ff_hot -0.3962 % | transistors, extracted core | transfer |
+| baseline | -0.5 to 0.5 mV | tt -0.0984 to 0.0796; ss_cold -0.1324 to -0.02077; ff_hot -0.003236 to 0.1515 mV | transistors, extracted core | baseline, 16 samples |
+| drift | at most 3 fF | tt 0.5959 fF | transistors, extracted core | drift |
+| linearity | at most 0.2 % of full scale | tt 0.005773; ss_cold 0.005558; ff_hot 0.003865 % of full scale | transistors, extracted core | transfer |
+| settling | at most 0.1 % | tt 0.0188; ss_cold 0.0168; ff_hot 0.01048 % | transistors, extracted core | settling |
 | detector_pm | at least 55 degree | tt 95.23; ss_cold 94.6; ff_hot 96.37 degree | transistors, extracted core | loop |
 | startup | 0.95 to 1.05 | tt 1; ss_cold 1; ff_hot 1 | transistors, schematic | startup |
-| power | at most 8 mW | tt 5.662 mW | transistors, extracted core | power |
+| power | at most 8 mW | tt 5.646 mW | transistors, extracted core | power |
 | noise | at most 2 fF rms (stretch) | tt 1.658; ss_cold 1.393; ff_hot 1.961 fF rms | estimate from .noise, extracted core | noise |
 | ref_buffer_pm | at least 55 degree | tt 75.21; ss_cold 76.15; ff_hot 74.14 degree | transistors, schematic | buffer_loop |
 | agnd_buffer_pm | at least 55 degree | tt 72.13; ss_cold 73.41; ff_hot 70.75 degree | transistors, schematic | buffer_loop |
-| dse_pm | at least 55 degree | tt 97.64; ss_cold 98.7; ff_hot 96.07 degree | transistors, schematic | dse_loop |
-| model_agreement | -0.5 to 0.5 % | tt 0.07082; ss_cold 0.09714; ff_hot 0.0422 % | model against transistors, extracted core | model |
+| dse_pm | at least 55 degree | tt 73.23; ss_cold 74.63; ff_hot 71 degree | transistors, schematic | dse_loop |
+| model_agreement | -0.5 to 0.5 % | tt 0.08744; ss_cold 0.08712; ff_hot 0.04115 % | model against transistors, extracted core | model |
 | logic_bench | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
 | logic_reset | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
 | flow_routing | at most 0 | 0 | routed sequencer, OpenROAD | flow |
-| flow_setup_slow | at least 0 ns | 8.243 ns | routed sequencer, OpenROAD | flow |
-| flow_hold_slow | at least 0 ns | 0.4482 ns | routed sequencer, OpenROAD | flow |
-| flow_setup_fast | at least 0 ns | 9.268 ns | routed sequencer, OpenROAD | flow |
-| flow_hold_fast | at least 0 ns | 0.1919 ns | routed sequencer, OpenROAD | flow |
+| flow_setup_slow | at least 0 ns | 8.284 ns | routed sequencer, OpenROAD | flow |
+| flow_hold_slow | at least 0 ns | 0.4429 ns | routed sequencer, OpenROAD | flow |
+| flow_setup_fast | at least 0 ns | 9.284 ns | routed sequencer, OpenROAD | flow |
+| flow_hold_fast | at least 0 ns | 0.1897 ns | routed sequencer, OpenROAD | flow |
 | core_area | reported (stretch) | 174,851 um2 | layout | layout |
-| drift_mismatch | at most 3 fF | tt sample 1 0.167; tt sample 2 0.2409; tt sample 3 0.1953; tt sample 4 0.1377 fF | transistors, extracted core | drift, 4 samples |
-| vout_hold | at most 0.1 % of full scale | tt 0.06376; ss_cold 0.06848; ff_hot 0.0472 % of full scale | transistors, extracted core | convert |
-| group_gap | at least 3 ns | tt 8.95; ss_cold 13.92; ff_hot 5.41 ns | transistors, extracted core | convert |
-| powerup | at most 0.1 % of full scale | tt 0.07624 % of full scale | transistors, extracted core | powerup |
-| model_sensitivity | -2 to 2 % | tt -0.3618; ss_cold -0.3713; ff_hot -0.3825 % | model, parameters from block runs | model_blocks |
-| sensitivity_extracted | -2 to 2 % | tt -0.4347; ss_cold -0.4694; ff_hot -0.4247 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
+| drift_mismatch | at most 3 fF | tt sample 1 1.008; tt sample 2 0.5846; tt sample 3 0.5433; tt sample 4 0.7608 fF | transistors, extracted core | drift, 4 samples |
+| vout_hold | at most 0.1 % of full scale | tt 0.05504; ss_cold 0.04744; ff_hot 0.04232 % of full scale | transistors, extracted core | convert |
+| group_gap | at least 3 ns | tt 8.4; ss_cold 15.74; ff_hot 3.53 ns | transistors, extracted core | convert |
+| supply | -0.1 to 0.1 mV/V | tt -0.0124 mV/V | transistors, extracted core | supply |
+| powerup | at most 0.1 % of full scale | tt 0.03088 % of full scale | transistors, extracted core | powerup |
+| model_sensitivity | -2 to 2 % | tt -0.3178; ss_cold -0.2654; ff_hot -0.3534 % | model, parameters from block runs | model_blocks |
+| sensitivity_extracted | -2 to 2 % | tt -0.3744; ss_cold -0.3525; ff_hot -0.4262 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
 <!-- results end -->
 
 The sequencer rows come from its own benches: the logic bench runs the RTL and the gate-level netlist behind the real-number model with ideal parameters, the reset test starts eleven copies from unknown registers, and the flow routes the sequencer with the kit's stock OpenROAD flow and times it with a 5 % derate at the slow and fast corners, one corner at a time.
@@ -122,7 +131,7 @@ The budget evaluates the output expression of section III of the Peng and Chan p
 
 <!-- budget begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit c60e399, started 2026-12-23 18:36 UTC, green in 2639 s.
+Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s.
 
 | term | from the block runs | sensitivity error (%) | allowed (%) | baseline (mV) | allowed (mV) |
 |---|---|---|---|---|---|
@@ -131,30 +140,30 @@ Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit c60
 | ground offsets agnd, agcd | vos_agnd +0.1168 mV, vos_agcd +0.1168 mV | +0.000 | 0 | +0.0000 | 0 |
 | Cf1 against Cf2 | cf1 16.0756 pF, cf2 16.0756 pF, c16 16.0337 pF | +0.000 | 0.1 | +0.0000 |  |
 | Cf against the 16 pF normaliser | cf1 16.0756 pF, cf2 16.0756 pF, c16 16.0337 pF | -0.260 | 0.6 | +0.0000 |  |
-| DSE gain | dse_gain 0.999905 | -0.010 | 0.2 | +0.0000 |  |
-| DSE offset | dse_offset -0.0699 mV | +0.000 |  | -0.0699 | 0.05 |
-| auto-zero switch charge, static | q_az1 -30.402 fC, q_az2 -30.386 fC | +0.000 |  | +0.0005 | 0.05 |
-| auto-zero switch charge, signal | dq_az1 +2.341 fC/V, dq_az2 +2.212 fC/V | -0.014 | 0.1 | +0.0000 |  |
-| det switch charge at hold | q_sn1 -48.629 fC, q_sn2 -48.548 fC | +0.000 |  | +0.0013 | 0.03 |
-| all terms together | | -0.362 | 2 | -0.0681 | 0.5 |
+| DSE gain | dse_gain 1.00034 | +0.034 | 0.2 | +0.0000 |  |
+| DSE offset | dse_offset +0.0207 mV | +0.000 |  | +0.0207 | 0.05 |
+| auto-zero switch charge, static | q_az1 -30.579 fC, q_az2 -30.563 fC | +0.000 |  | +0.0005 | 0.05 |
+| auto-zero switch charge, signal | dq_az1 +2.341 fC/V, dq_az2 +2.083 fC/V | -0.014 | 0.1 | +0.0000 |  |
+| det switch charge at hold | q_sn1 -48.741 fC, q_sn2 -48.693 fC | +0.000 |  | +0.0008 | 0.03 |
+| all terms together | | -0.318 | 2 | +0.0219 | 0.5 |
 
 The whole expression against the transistors, in the same run:
 
 | corner | transistors, transfer (%) | model from block runs (%) | model against transistors, two-point (%) |
 |---|---|---|---|
-| tt | -0.432 | -0.362 | +0.071 |
-| ss_cold | -0.467 | -0.371 | +0.097 |
-| ff_hot | -0.424 | -0.383 | +0.042 |
+| tt | -0.407 | -0.318 | +0.087 |
+| ss_cold | -0.354 | -0.265 | +0.087 |
+| ff_hot | -0.396 | -0.353 | +0.041 |
 
 Sizing from the same parameters, with the ss_cold (3.0 V) and ff_hot (3.6 V) block runs for the injection allowance:
 
 ```
-  detector gain for the sensitivity row (2 %): 595 (55.5 dB), design 1.19e+04 (81.5 dB)
+  detector gain for the sensitivity row (2 %): 580.2 (55.3 dB), design 1.19e+04 (81.5 dB)
   detector gain for its own 0.3 % share: 3498 (70.9 dB)
-  Cf match for the baseline row (0.5 mV, mean + 3 sigma): 3 sigma of (Cf1-Cf2)/Cf up to 25.4 % alone, 13.1 % beside the other random terms (design -0.000 %)
-  baseline per % of Cf mismatch: -16.989 uV
-  q_az1 - q_az2 allowed at 3 V: -15.48 to +19.91 fC, design -0.018 fC (from its own parameter file)
-  q_az1 - q_az2 allowed at 3.6 V: -21.48 to +7.52 fC, design -0.014 fC (from its own parameter file)
+  Cf match for the baseline row (0.5 mV, mean + 3 sigma): 3 sigma of (Cf1-Cf2)/Cf up to 28 % alone, 16 % beside the other random terms (design -0.000 %)
+  baseline per % of Cf mismatch: -17.072 uV
+  q_az1 - q_az2 allowed at 3 V: -19.04 to +16.31 fC, design +0.000 fC (from its own parameter file)
+  q_az1 - q_az2 allowed at 3.6 V: -11.55 to +17.44 fC, design +0.015 fC (from its own parameter file)
 ```
 <!-- budget end -->
 
@@ -165,16 +174,18 @@ Sizing from the same parameters, with the ss_cold (3.0 V) and ff_hot (3.6 V) blo
 | block | instances | um2 each | um2 in all | how |
 |---|---|---|---|---|
 | alkis_core (both detectors and cf_pair) | 1 | 174,851 | 174,851 | drawn, bounding box of the layout |
-| dse | 1 | 47,934 | 47,934 | device sum |
+| dse | 1 | 47,975 | 47,975 | device sum |
 | ota_buffer (REF, agnd, agcd) | 3 | 18,377 | 55,130 | device sum |
 | decoupling_agnd | 1 | 68,980 | 68,980 | device sum |
 | decoupling_agcd | 1 | 34,553 | 34,553 | device sum |
-| level_shifter | 12 | 1,604 | 19,252 | device sum |
-| level_shifter_critical | 12 | 1,905 | 22,858 | device sum |
+| level_shifter | 5 | 1,654 | 8,269 | device sum |
+| level_shifter_single | 5 | 839 | 4,195 | device sum |
+| level_shifter_critical | 1 | 951 | 951 | device sum |
+| level_shifter_critical_single | 11 | 501 | 5,506 | device sum |
 | bias | 1 | 2,237 | 2,237 | device sum |
 | excitation | 1 | 107 | 107 | device sum |
-| sequencer | 1 | 423 | 423 | standard-cell area from Liberty |
-| front end | | | 426,324 | drawn core plus the device sums |
+| sequencer | 1 | 383 | 383 | standard-cell area from Liberty |
+| front end | | | 403,137 | drawn core plus the device sums |
 
 The drawn core is 4.1 times the sum of its own devices (42,955 um2), so the blocks that are not drawn yet will grow by a similar factor.
 <!-- area end -->
@@ -193,7 +204,7 @@ Output against temperature from -40 to 105 C in 1 C steps at Cx = 0 and 1 pF, fr
 
 ![temperature](../model/records/tt/temperature/temperature.png)
 
-The model's deviation from a line over 0 to 2 pF in 10 fF steps (the same `make model-records`), 0.00017 % of full scale at its largest. The transistors' five points above deviate by up to 0.0028 % of full scale, about 3.5 uV, scattered without a bow.
+The model's deviation from a line over 0 to 2 pF in 10 fF steps (the same `make model-records`), 0.00017 % of full scale at its largest. The transistors' five points above deviate by up to 0.0058 % of full scale, about 7 uV, scattered without a bow.
 
 ![linearity](../model/records/tt/linearity/linearity.png)
 
