@@ -1,19 +1,12 @@
-import os
-import tempfile
 import unittest
 
 from benches import core_gates
-
-HERE = os.path.dirname(os.path.abspath(__file__))
+from tests.generated import assert_generated
 
 
 class CoreGates(unittest.TestCase):
     def test_committed_file_is_the_generators(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "core_gates.spice")
-            core_gates.main(path)
-            with open(path) as fresh, open(os.path.join(HERE, "..", "benches", "core_gates.spice")) as kept:
-                self.assertEqual(fresh.read(), kept.read())
+        assert_generated(self, core_gates.main, "core_gates.spice")
 
     def test_cd1_reset_opens_at_t3_with_the_critical_slope(self):
         group, values = core_gates.levels("gfb1")

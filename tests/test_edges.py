@@ -1,19 +1,12 @@
-import os
-import tempfile
 import unittest
 
 from benches import edges
-
-HERE = os.path.dirname(os.path.abspath(__file__))
+from tests.generated import assert_generated
 
 
 class Clocks(unittest.TestCase):
     def test_committed_file_is_the_generators(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "clocks.spice")
-            edges.main(path)
-            with open(path) as fresh, open(os.path.join(HERE, "..", "benches", "clocks.spice")) as kept:
-                self.assertEqual(fresh.read(), kept.read())
+        assert_generated(self, edges.main, "clocks.spice")
 
     def test_edge_is_a_5_ns_ramp_in_20_pieces(self):
         points = edges.ramp("tphase", True)
