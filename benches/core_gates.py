@@ -19,8 +19,8 @@ CRITICAL_FALL = (4.2, 15.8)
 OPENING_FALL = (22.2, 7.5)
 CLOSING_RISE = (43.4, 9.8)
 
-# value in the safe state after rst_n, then in T1 to T4; None where the gate is the
-# complement of the gate named in COMPLEMENT, from the other output of one shifter
+# group, value in the safe state after rst_n, then in T1 to T4; the gates of COMPLEMENT are
+# the complements of the gates they name, from the other output of one shifter
 PHASES = {
     "gfb1": ("critical", 1, (1, 1, 0, 0)),
     "gfb2": ("critical", 1, (0, 0, 1, 1)),
