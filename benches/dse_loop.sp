@@ -1,6 +1,6 @@
 ALKIS dse_loop: phase margin of the DSE op-amp in transfer and in auto-zero, Tian's double injection at its output
 * reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved no
-* figure: the phase margin read 73.2276 degrees with both.
+* figure: the least phase margin read 60.3190 degrees with both.
 * rshunt hangs 1 Tohm on every node: the plates of the idle bank float at DC, and the
 * operating point fails without it. It moves nothing in an AC or noise analysis.
 .options rshunt=1e12
@@ -57,7 +57,8 @@ foreach state transfer az
   ac dec 20 10 1g
   let tv = -{$first}.v(amp)/{$first}.v(fbk)
   let iv = vi#branch
-  let ti = (1 + iv)/iv
+  * iv flows from the load side into amp, so the load takes -iv and the driver 1 + iv
+  let ti = -(1 + iv)/iv
   let loopgain = (tv*ti - 1)/(tv + ti + 2)
   let loopdb = db(loopgain)
   let loopdeg = 180/pi*cph(loopgain)

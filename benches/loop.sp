@@ -1,6 +1,6 @@
 ALKIS loop: phase margin of the four loops of each detector of the core, Tian's double injection at the op-amp output
 * reltol 3e-4 from the configuration. Against 3e-5, at tt on the same circuit, it moved no
-* figure: the phase margin read 95.2255 degrees with both.
+* figure: the least phase margin read 65.9612 degrees with both.
 .include ../build/xschem/alkis_core.spice
 .include ../build/xschem/ota_buffer.spice
 .include ../build/xschem/bias.spice
@@ -96,7 +96,8 @@ foreach detector 1 2
     ac dec 20 10 1g
     let tv = -{$first}.v(amp{$detector})/{$first}.v(fbk{$detector})
     let iv = vi{$detector}#branch
-    let ti = (1 + iv)/iv
+    * iv flows from the load side into amp, so the load takes -iv and the driver 1 + iv
+    let ti = -(1 + iv)/iv
     let loopgain = (tv*ti - 1)/(tv + ti + 2)
     let loopdb = db(loopgain)
     let loopdeg = 180/pi*cph(loopgain)

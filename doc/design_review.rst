@@ -5,7 +5,7 @@ The plan was read against the specification for faults that a concrete case can 
 finding below has its failing case, how bad it is, the fix that the design carries, and the test
 or run in this project that covers it. R1 to R12 came from the first review of the plan, C1 to C3
 from a second one, V1 to V7 from the review of the first conversion, W1, W2 and W5 from the
-review of the plan for the drawn core, and Y1 to Y3 from the review of CI's cost. Rows whose test is still to come say so, and the same items stand in
+review of the plan for the drawn core, Y1 to Y3 from the review of CI's cost, and L1 from a check of the stability benches. Rows whose test is still to come say so, and the same items stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -207,3 +207,8 @@ review of the plan for the drawn core, and Y1 to Y3 from the review of CI's cost
      - costs margin on a binding row
      - As V3: summing-node dummies sized to null the slope with vdd, and wider bottom-plate switches on capacitors 1 and 2 for the part that does not follow it.
      - The project's row ``supply`` at tt (at most 0.1 mV/V): -0.0124 mV/V in the clean-clone run of f1880a2. The baseline row's ff_hot window in the same run: -0.003 to +0.152 mV, against -0.358 to -0.147 mV before.
+   * - L1
+     - The stability benches reversed the sign of the injected current ratio and printed margins up to 47 degrees high.
+     - hides a margin near its limit
+     - Ti = -(1 + iv)/iv in ``loop`` and ``dse_loop``.
+     - ``tests/test_loop_gain.py`` on three known loops.

@@ -6,42 +6,42 @@ below call 'on the schematic').
 
 | corner | span (mV) | vout at 0 pF, bank A (mV) | vout at 0 pF, bank B (mV) | vout hold (% FS) | least group gap (ns) | detector PM (deg) | DSE PM (deg) | REF buffer PM (deg) | AGND buffer PM (deg) | bias start-up ratio |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_3v0_hot | 124.4 | -0.005694 | -0.003216 | 0.0716 | 9.67 | 96.32 | 95.12 | 75.51 | 72.35 | 1 |
-| ff_3v6_hot_wcs | 124.4 | -0.274 | -0.259 | 0.05624 | 8.26 | 94.19 | 97.18 | 76.36 | 73.61 | 1 |
-| ff_hot | 124.5 | -0.2354 | -0.2354 | 0.0472 | 5.39 | 96.37 | 96.07 | 74.14 | 70.75 | 1 |
-| fs_3v0_hot | 124.4 | 0.009616 | 0.01531 | 0.07032 | 10.34 | 96.49 | 94.84 | 75.92 | 72.76 | 1 |
-| fs_3v6_hot | 124.4 | -0.2327 | -0.2318 | 0.07272 | 6.95 | 95.3 | 96.5 | 75.73 | 72.71 | 1 |
-| sf_3v0_hot | 124.4 | 0.0796 | 0.08022 | 0.06976 | 10.8 | 97.17 | 94.56 | 75.68 | 72.48 | 1 |
-| sf_3v6_hot | 124.4 | -0.1544 | -0.1473 | 0.07064 | 7.91 | 95.74 | 96.43 | 75.45 | 72.43 | 1 |
-| ss_3v0_cold_bcs | 124.5 | 0.1461 | 0.1463 | 0.02464 | 9.29 | 96.86 | 98.19 | 73.89 | 70.54 | 1 |
-| ss_3v6_cold | 124.5 | -0.1373 | -0.1409 | 0.05248 | 7.12 | 94.69 | 98.84 | 74.95 | 72.06 | 1 |
-| ss_cold | 124.4 | 0.07571 | 0.0793 | 0.06848 | 13.86 | 94.61 | 98.7 | 76.15 | 73.41 | 1 |
-| tt | 124.5 | -0.06279 | -0.06207 | 0.06376 | 8.93 | 95.23 | 97.64 | 75.21 | 72.13 | 1 |
-| tt_3v0 | 124.4 | 0.05213 | 0.05476 | 0.06336 | 10.87 | 95.86 | 96.79 | 75.31 | 72.16 | 1 |
-| tt_3v6 | 124.5 | -0.1944 | -0.1897 | 0.06512 | 7.27 | 94.85 | 98.21 | 75.15 | 72.11 | 1 |
+| ff_3v0_hot | 124.5 | 0.002481 | 0.03149 | 0.05736 | 8.17 | 64.33 | 58.96 | 75.51 | 72.35 | 1 |
+| ff_3v6_hot_wcs | 124.5 | -0.05479 | -0.02672 | 0.03768 | 5.55 | 67.04 | 61.44 | 76.36 | 73.61 | 1 |
+| ff_hot | 124.5 | 0.07016 | 0.07161 | 0.04232 | 3.53 | 63.61 | 58.55 | 74.14 | 70.75 | 1 |
+| fs_3v0_hot | 124.5 | 0.01581 | 0.02129 | 0.05336 | 9.26 | 64.34 | 59.02 | 75.92 | 72.76 | 1 |
+| fs_3v6_hot | 124.5 | -0.003219 | 0.01677 | 0.05832 | 5.18 | 65.31 | 60.22 | 75.73 | 72.71 | 1 |
+| sf_3v0_hot | 124.5 | 0.009957 | 0.02064 | 0.05592 | 10.05 | 64.25 | 58.3 | 75.68 | 72.48 | 1 |
+| sf_3v6_hot | 124.5 | 0.005412 | 0.009913 | 0.05888 | 6.1 | 65.15 | 59.58 | 75.45 | 72.43 | 1 |
+| ss_3v0_cold_bcs | 124.5 | -0.01544 | -0.01683 | 0.0184 | 10.54 | 64.9 | 58.29 | 73.89 | 70.54 | 1 |
+| ss_3v6_cold | 124.6 | -0.01161 | -0.01306 | 0.04448 | 7.46 | 67.29 | 60.93 | 74.95 | 72.06 | 1 |
+| ss_cold | 124.6 | -0.07849 | -0.05033 | 0.04744 | 15.74 | 68.13 | 61.36 | 76.15 | 73.41 | 1 |
+| tt | 124.5 | -0.008029 | 0.01097 | 0.05504 | 8.4 | 65.96 | 60.32 | 75.21 | 72.13 | 1 |
+| tt_3v0 | 124.5 | -0.0133 | 0.004694 | 0.05224 | 10.99 | 65.44 | 59.68 | 75.31 | 72.16 | 1 |
+| tt_3v6 | 124.6 | -0.01186 | -0.002745 | 0.054 | 6.17 | 66.37 | 60.77 | 75.15 | 72.11 | 1 |
 
 ## Baseline against supply
 
 | process | vout at 0 pF, 3.0 V (mV) | at 3.6 V (mV) | change (mV/V) |
 |---|---|---|---|
-| tt | 0.05344 | -0.192 | -0.409 |
-| ss | 0.0775 | -0.1391 | -0.361 |
-| ff | -0.004455 | -0.2354 | -0.385 |
-| sf | 0.07991 | -0.1509 | -0.385 |
-| fs | 0.01246 | -0.2323 | -0.408 |
+| tt | -0.004304 | -0.007304 | -0.005 |
+| ss | -0.06441 | -0.01233 | 0.0868 |
+| ff | 0.01699 | 0.07089 | 0.0898 |
+| sf | 0.0153 | 0.007663 | -0.0127 |
+| fs | 0.01855 | 0.006776 | -0.0196 |
 
 ## What signoff printed
 
 ```
-row function_tt, met on the schematic: 124.372 mV (at least 118.75, at most 131.25) at ff_3v6_hot_wcs; 13 values from 124.37 to 124.51
-row function, met on the schematic: 124.372 mV (at least 118.75, at most 131.25) at ff_3v6_hot_wcs; 13 values from 124.37 to 124.51
-row detector_pm, met on the schematic: 94.185 degree (at least 55) at ff_3v6_hot_wcs; 13 values from 94.185 to 97.171
+row function_tt, met on the schematic: 124.47 mV (at least 118.75, at most 131.25) at fs_3v0_hot; 13 values from 124.47 to 124.58
+row function, met on the schematic: 124.47 mV (at least 118.75, at most 131.25) at fs_3v0_hot; 13 values from 124.47 to 124.58
+row detector_pm, met on the schematic: 63.6088 degree (at least 55) at ff_hot; 13 values from 63.609 to 68.126
 row startup, met on the schematic: 0.9999958 (at least 0.95, at most 1.05) at fs_3v0_hot; 13 values from 1 to 1
 row ref_buffer_pm, met on the schematic: 73.8859 degree (at least 55) at ss_3v0_cold_bcs; 13 values from 73.886 to 76.358
 row agnd_buffer_pm, met on the schematic: 70.5359 degree (at least 55) at ss_3v0_cold_bcs; 13 values from 70.536 to 73.615
-row dse_pm, met on the schematic: 94.5638 degree (at least 55) at sf_3v0_hot; 13 values from 94.564 to 98.841
-row vout_hold, met on the schematic: 0.07272 % of full scale (at most 0.1) at fs_3v6_hot; 13 values from 0.02464 to 0.07272
-row group_gap, met on the schematic: 5.39 ns (at least 3) at ff_hot; 13 values from 5.39 to 13.86
+row dse_pm, met on the schematic: 58.2924 degree (at least 55) at ss_3v0_cold_bcs; 13 values from 58.292 to 61.444
+row vout_hold, met on the schematic: 0.05888 % of full scale (at most 0.1) at sf_3v6_hot; 13 values from 0.0184 to 0.05888
+row group_gap, met on the schematic: 3.53 ns (at least 3) at ff_hot; 13 values from 3.53 to 15.74
 signoff sim exit status 0
 ```
 
@@ -49,12 +49,12 @@ signoff sim exit status 0
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| vout at Cx = 2 pF minus vout at Cx = 0, normalised to the corner's cap_cmim value | at least 118.75, at most 131.25 | 124.37 | mV | ff_3v6_hot_wcs | 124.37 | 124.51 | met on the schematic |
-| vout at Cx = 2 pF minus vout at Cx = 0, normalised to the corner's cap_cmim value | at least 118.75, at most 131.25 | 124.37 | mV | ff_3v6_hot_wcs | 124.37 | 124.51 | met on the schematic |
-| least phase margin of the detector loops with 150 pF stray and the real load | at least 55 | 94.185 | degree | ff_3v6_hot_wcs | 94.185 | 97.171 | met on the schematic |
+| vout at Cx = 2 pF minus vout at Cx = 0, normalised to the corner's cap_cmim value | at least 118.75, at most 131.25 | 124.47 | mV | fs_3v0_hot | 124.47 | 124.58 | met on the schematic |
+| vout at Cx = 2 pF minus vout at Cx = 0, normalised to the corner's cap_cmim value | at least 118.75, at most 131.25 | 124.47 | mV | fs_3v0_hot | 124.47 | 124.58 | met on the schematic |
+| least phase margin of the detector loops with 150 pF stray and the real load | at least 55 | 63.609 | degree | ff_hot | 63.609 | 68.126 | met on the schematic |
 | bias current at the end of a slow supply ramp against the wanted operating point | at least 0.95, at most 1.05 | 1 |  | fs_3v0_hot | 1 | 1 | met on the schematic |
 | REF buffer, unloaded and driving the source electrode | at least 55 | 73.886 | degree | ss_3v0_cold_bcs | 73.886 | 76.358 | met on the schematic |
 | agnd_buffer_pm | at least 55 | 70.536 | degree | ss_3v0_cold_bcs | 70.536 | 73.615 | met on the schematic |
-| dse_pm | at least 55 | 94.564 | degree | sf_3v0_hot | 94.564 | 98.841 | met on the schematic |
-| largest change of vout - agnd at 2 pF between the ends of T2, T3, T4 and the next T1 | at most 0.1 | 0.07272 | % of full scale | fs_3v6_hot | 0.02464 | 0.07272 | met on the schematic |
-| least time from the end of one switch group to the start of the next at the 11 us edge | at least 3 | 5.39 | ns | ff_hot | 5.39 | 13.86 | met on the schematic |
+| dse_pm | at least 55 | 58.292 | degree | ss_3v0_cold_bcs | 58.292 | 61.444 | met on the schematic |
+| largest change of vout - agnd at 2 pF between the ends of T2, T3, T4 and the next T1 | at most 0.1 | 0.05888 | % of full scale | sf_3v6_hot | 0.0184 | 0.05888 | met on the schematic |
+| least time from the end of one switch group to the start of the next at the 11 us edge | at least 3 | 3.53 | ns | ff_hot | 3.53 | 15.74 | met on the schematic |

@@ -13,3 +13,5 @@ Attempts, each read as the result of frame 1 (bank A) against that of frame 3 at
 What remains comes from agnd at the end of T1, which in frame 1 does not carry the charge of a transferred bank, and from CD2, whose first transfer follows the long auto-zero of the safe state. The settled result at 2 pF rose by 0.06 mV at tt (124.21 mV in `tenframes`), because the stored offset no longer follows the result. The noise bench runs the DSE in transfer only, so its estimate leaves out the op-amp noise that each auto-zero stores on Cos, which now comes from a wider band.
 
 The benches now read vout at 7.99 and 11.99 us, the results of frames 1 and 2, and run 12 us instead of 16 us. `convert` runs its 2 pF transient to 14 us, because its hold rows read the result of frame 2. The result of frame 1 follows the zero of the safe state, and its step still moves agnd at the end of T2.
+
+The margins here were read with the current ratio of the stability benches reversed (failure note 'Stability benches: loop gain with the current ratio reversed').
