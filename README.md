@@ -16,11 +16,11 @@ ALKIS is a capacitance front end for the electrode interface chip of an electric
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit f1880a2, started 2026-12-24 05:03 UTC and green in 1815 s. Both `signoff run signoff/alkis.toml` and `signoff run signoff/alkis_core.toml` ended in SIGNOFF PASS. That clone lay where `../shared` was not beside it, so signoff's lock check had nothing to compare; the clean-clone run of 7f3f52d, which differs from f1880a2 only in the time table's script and the pending list, compared the lock, passed it and ended in SIGNOFF PASS for both configurations too, in 1673 s, but its results were lost to a later build in its folder before the tables were written. `signoff/pending` holds the eight-electrode multiplexing, which is not built, and the CI time, which misses 25 minutes and 150 CPU-minutes. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
+Every figure below comes from one `.ci/run` on a clean clone of commit 09a961b, started 2026-12-25 01:33 UTC and green in 1775 s. Both `signoff run signoff/alkis.toml` and `signoff run signoff/alkis_core.toml` compared the lock, passed it and ended in SIGNOFF PASS. `signoff/pending` holds the eight-electrode multiplexing, which is not built, and the CI time, which misses 25 minutes and 150 CPU-minutes. The table is written by `make datasheet` from that run's `values.csv`, and `doc/datasheet.md` carries the same table. Every row that instantiates the core (the full-circuit rows, `loop`, `noise` and the model's transistor runs) simulated its extracted netlist; the other blocks are their schematics with estimated wire loads, which is why signoff's own tables call every row "met on the schematic". The model's rows take their parameters from block runs at the same corner, on the same extracted core.
 
 <!-- results begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-From the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s.
+From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, green in 1775 s.
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
@@ -31,13 +31,13 @@ From the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, 
 | drift | at most 3 fF | tt 0.5959 fF | transistors, extracted core | drift |
 | linearity | at most 0.2 % of full scale | tt 0.005773; ss_cold 0.005558; ff_hot 0.003865 % of full scale | transistors, extracted core | transfer |
 | settling | at most 0.1 % | tt 0.0188; ss_cold 0.0168; ff_hot 0.01048 % | transistors, extracted core | settling |
-| detector_pm | at least 55 degree | tt 95.23; ss_cold 94.6; ff_hot 96.37 degree | transistors, extracted core | loop |
+| detector_pm | at least 55 degree | tt 65.96; ss_cold 68.13; ff_hot 63.61 degree | transistors, extracted core | loop |
 | startup | 0.95 to 1.05 | tt 1; ss_cold 1; ff_hot 1 | transistors, schematic | startup |
 | power | at most 8 mW | tt 5.646 mW | transistors, extracted core | power |
 | noise | at most 2 fF rms (stretch) | tt 1.658; ss_cold 1.393; ff_hot 1.961 fF rms | estimate from .noise, extracted core | noise |
 | ref_buffer_pm | at least 55 degree | tt 75.21; ss_cold 76.15; ff_hot 74.14 degree | transistors, schematic | buffer_loop |
 | agnd_buffer_pm | at least 55 degree | tt 72.13; ss_cold 73.41; ff_hot 70.75 degree | transistors, schematic | buffer_loop |
-| dse_pm | at least 55 degree | tt 73.23; ss_cold 74.63; ff_hot 71 degree | transistors, schematic | dse_loop |
+| dse_pm | at least 55 degree | tt 60.32; ss_cold 61.36; ff_hot 58.55 degree | transistors, schematic | dse_loop |
 | model_agreement | -0.5 to 0.5 % | tt 0.08744; ss_cold 0.08712; ff_hot 0.04115 % | model against transistors, extracted core | model |
 | logic_bench | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
 | logic_reset | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
@@ -71,7 +71,7 @@ The noise figure is an estimate from `.noise`, folded by the sampling and averag
 
 ### CI time
 
-CI is to finish within 25 minutes and 150 CPU-minutes on 8 cores, so that a 2-core machine can still run it within 120 minutes. The clean-clone run of 7f3f52d, started 2026-12-24 05:41 UTC with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, took 1673 s of wall time and 11,430 s of user CPU (190 CPU-minutes); the run of f1880a2 above, with the same circuits and benches, took 1815 s and 12,592 s. Both miss the aim, which stays in `signoff/pending`. Before, the clean-clone run of 017e8bb took 2,793 s and 19,474 s, and that of c60e399 2,639 s of wall time, with no CPU time taken per run.
+CI is to finish within 25 minutes and 150 CPU-minutes on 8 cores, so that a 2-core machine can still run it within 120 minutes. The clean-clone run of 7f3f52d, started 2026-12-24 05:41 UTC with `HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`, took 1673 s of wall time and 11,430 s of user CPU (190 CPU-minutes); the run of f1880a2, with the same circuits and benches, took 1815 s and 12,592 s. The run of 09a961b above, with the same circuits and a one-line change to the two stability benches, took 1775 s and 12,225 s (204 CPU-minutes). Machines of this kind differ in speed by about 1.6 times, so runs on different days are not compared closer than that. All three miss the aim, which stays in `signoff/pending`. Before, the clean-clone run of 017e8bb took 2,793 s and 19,474 s, and that of c60e399 2,639 s of wall time, with no CPU time taken per run.
 
 The table is what `.ci/run` of 7f3f52d printed (`alkis.citime`): each run's wall time from its folder's logs, its CPU time from `alkis.cpumeter`, which samples every process in the project's folders once a second. The before column is the wall time of the same bench in the run of c60e399, from its folders; CPU time per run was not taken then. logic and flow run from the project's root and the flow's own folder, so their CPU time is not sampled.
 

@@ -52,7 +52,7 @@ Switch events at a phase edge come in three groups, timed from the edge at the s
 
 <!-- timing begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-`convert` at each corner in the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s, on the extracted core.
+`convert` at each corner in the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, green in 1775 s, on the extracted core.
 
 | corner | critical group starts (ns) | critical group off (ns) | opening group starts (ns) | opening group off (ns) | closing group starts (ns) | closing group on (ns) | least gap (ns) | free for a fourth group (ns) |
 |---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Each row is held at the three corners of the specification (tt at 3.3 V and 27 C
 
 <!-- results begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-From the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s.
+From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, green in 1775 s.
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
@@ -80,13 +80,13 @@ From the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, 
 | drift | at most 3 fF | tt 0.5959 fF | transistors, extracted core | drift |
 | linearity | at most 0.2 % of full scale | tt 0.005773; ss_cold 0.005558; ff_hot 0.003865 % of full scale | transistors, extracted core | transfer |
 | settling | at most 0.1 % | tt 0.0188; ss_cold 0.0168; ff_hot 0.01048 % | transistors, extracted core | settling |
-| detector_pm | at least 55 degree | tt 95.23; ss_cold 94.6; ff_hot 96.37 degree | transistors, extracted core | loop |
+| detector_pm | at least 55 degree | tt 65.96; ss_cold 68.13; ff_hot 63.61 degree | transistors, extracted core | loop |
 | startup | 0.95 to 1.05 | tt 1; ss_cold 1; ff_hot 1 | transistors, schematic | startup |
 | power | at most 8 mW | tt 5.646 mW | transistors, extracted core | power |
 | noise | at most 2 fF rms (stretch) | tt 1.658; ss_cold 1.393; ff_hot 1.961 fF rms | estimate from .noise, extracted core | noise |
 | ref_buffer_pm | at least 55 degree | tt 75.21; ss_cold 76.15; ff_hot 74.14 degree | transistors, schematic | buffer_loop |
 | agnd_buffer_pm | at least 55 degree | tt 72.13; ss_cold 73.41; ff_hot 70.75 degree | transistors, schematic | buffer_loop |
-| dse_pm | at least 55 degree | tt 73.23; ss_cold 74.63; ff_hot 71 degree | transistors, schematic | dse_loop |
+| dse_pm | at least 55 degree | tt 60.32; ss_cold 61.36; ff_hot 58.55 degree | transistors, schematic | dse_loop |
 | model_agreement | -0.5 to 0.5 % | tt 0.08744; ss_cold 0.08712; ff_hot 0.04115 % | model against transistors, extracted core | model |
 | logic_bench | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
 | logic_reset | at most 0 | 0 | RTL and gate-level netlist in Icarus | logic |
@@ -131,7 +131,7 @@ The budget evaluates the output expression of section III of the Peng and Chan p
 
 <!-- budget begin -->
 <!-- written by python3 -m alkis.datasheet; do not edit -->
-Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit f1880a2, started 2026-12-24 05:03 UTC, green in 1815 s.
+Block runs of the `model` bench at tt in the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, green in 1775 s.
 
 | term | from the block runs | sensitivity error (%) | allowed (%) | baseline (mV) | allowed (mV) |
 |---|---|---|---|---|---|
