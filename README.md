@@ -67,7 +67,7 @@ From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, 
 | det_via_missing | one det Via3 of CD2 left out of the layout (`alkis_core.toml`) | pass: caught by lvs:alkis_core: 43 nets in the layout, 42 in the schematic; in the layout, port det lacks 1 sg13_hv_nmos source/drain; unmatched nets of the layout: net@(160.54,15.5) (1 sg13_hv_nmos source/drain) |
 <!-- faults end -->
 
-The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core) keep every block working and every row they run met. The least phase margins there are 63.6 degrees for the detectors, in auto-zero at ff_hot, and 58.3 degrees for the DSE, in auto-zero at ss, 3.0 V, -40 C with bcs passives. The baseline there moves with the supply by -0.005, +0.087, +0.090, -0.013 and -0.020 mV/V at tt, ss, ff, sf and fs, against about -0.4 mV/V at every process before the mend of the DSE's summing-node charge (`doc/failures/dse-supply-term.md`). The project's row `supply` reads the baseline at 3.0 and 3.6 V in one run at typical and holds its slope within 0.1 mV/V: -0.0124 mV/V in the run above, and the mend moved the baseline's window at ff_hot from -0.358 to -0.147 mV to -0.003 to +0.152 mV.
+The noise figure is an estimate from `.noise`, folded by the sampling and averaged over 25 frames, because ngspice has no periodic noise analysis. The crossings of the ranges (`doc/crossings.md`, from `make crossings` on the extracted core of commit 09a961b, run on 2026-12-25) keep every block working and every row they run met. The least phase margins there are 63.6 degrees for the detectors, in auto-zero at ff_hot, and 58.3 degrees for the DSE, in auto-zero at ss, 3.0 V, -40 C with bcs passives. The baseline there moves with the supply by -0.005, +0.087, +0.090, -0.013 and -0.020 mV/V at tt, ss, ff, sf and fs, against about -0.4 mV/V at every process before the mend of the DSE's summing-node charge (`doc/failures/dse-supply-term.md`). The project's row `supply` reads the baseline at 3.0 and 3.6 V in one run at typical and holds its slope within 0.1 mV/V: -0.0124 mV/V in the run above, and the mend moved the baseline's window at ff_hot from -0.358 to -0.147 mV to -0.003 to +0.152 mV.
 
 ### CI time
 

@@ -4,7 +4,7 @@
 
 Cause: iv flows from fbk through vi into amp, so the load side takes -iv and the driver 1 + iv. Ti is the driver's current over the load's, -(1 + iv)/iv. With the sign reversed, an inverting amplifier of gain 10 behind 1 kohm that drives 1 kohm read T = -61 instead of 5. The error grows with the driver's impedance against the load's. It was small in the transfer loops and large in auto-zero, where the op-amp output drives det's 150 pF and Cf through the feedback switch. Every margin came from the same expression and no test held it against a known loop, so nothing showed it.
 
-Least margins in degrees, at tt / ss_cold / ff_hot on the extracted core, before (the README's results of the clean-clone run of f1880a2) and after (`signoff sim signoff/alkis.toml loop dse_loop --corner tt,ss_cold,ff_hot` with the corrected line):
+Margins in degrees of CD1's loops (extracted core) and the DSE's (schematic), at tt / ss_cold / ff_hot, from `signoff sim signoff/alkis.toml loop dse_loop --corner tt,ss_cold,ff_hot` on a copy of commit 09a961b with the old line put back (before) and on 09a961b itself (after). The before figures of the detectors' transfer loop and the DSE's auto-zero loop are the ones the README carried:
 
 | loop | before | after |
 |---|---|---|
