@@ -124,13 +124,19 @@ def figure_text(row, entries):
     return "; ".join(parts) + unit
 
 
+# rows that the specification defines on the output normalised to the corner's cap_cmim value
+NORMALISED = ("function_tt", "function", "sensitivity", "sensitivity_extracted", "model_sensitivity")
+
+
 def results_table(values, limits):
     lines = ["| row | limit | figure | from | bench |", "|---|---|---|---|---|"]
     for row, entries in values.items():
         source, bench = ROWS.get(row, ("", ""))
         low, high, unit, stretch = limits.get(row, (None, None, "", False))
-        lines.append(f"| {row} | {limit_text(low, high, unit, stretch)} | {figure_text(row, entries)} | "
-                     f"{source} | {bench} |")
+        shown = figure_text(row, entries)
+        if row in NORMALISED:
+            shown += ", normalised to the corner's cap_cmim value"
+        lines.append(f"| {row} | {limit_text(low, high, unit, stretch)} | {shown} | {source} | {bench} |")
     return "\n".join(lines)
 
 

@@ -5,7 +5,7 @@ The plan was read against the specification for faults that a concrete case can 
 finding below has its failing case, how bad it is, the fix that the design carries, and the test
 or run in this project that covers it. R1 to R12 came from the first review of the plan, C1 to C3
 from a second one, V1 to V7 from the review of the first conversion, W1, W2 and W5 from the
-review of the plan for the drawn core, Y1 to Y3 from the review of CI's cost, and L1 from a check of the stability benches. Rows whose test is still to come say so, and the same items stand in
+review of the plan for the drawn core, Y1 to Y3 from the review of CI's cost, L1 from a check of the stability benches, and D1 from a check of the documents. Rows whose test is still to come say so, and the same items stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -212,3 +212,8 @@ review of the plan for the drawn core, Y1 to Y3 from the review of CI's cost, an
      - hides a margin near its limit
      - Ti = -(1 + iv)/iv in ``loop`` and ``dse_loop``.
      - ``tests/test_loop_gain.py`` on three known loops.
+   * - D1
+     - The README and datasheet gave the held result, the first result after power-up and the gain without their conditions.
+     - misleads a user
+     - Each condition stated where it is read.
+     - ``tests/test_datasheet.py`` for the normalised rows; the rest is text.

@@ -22,6 +22,22 @@ class Datasheet(unittest.TestCase):
         entries = [("tt, 3sigma of 16 samples", -0.15, "mV"), ("tt, 3sigma of 16 samples", 0.001, "mV")]
         self.assertEqual(datasheet.figure_text("baseline", entries), "tt -0.15 to 0.001 mV")
 
+    def test_normalised_rows_say_so(self):
+        found = self.values("row,where,value,unit,netlist\nsensitivity,tt,-0.3,%,schematic\n"
+                            "linearity,tt,0.005,% of full scale,schematic\n")
+        table = datasheet.results_table(found, {}).splitlines()
+        self.assertIn("| tt -0.3 %, normalised to the corner's cap_cmim value |", table[2])
+        self.assertNotIn("normalised", table[3])
+
+    def test_normalised_rows_are_the_configurations(self):
+        names = set()
+        for name in ("alkis.limits.toml", "alkis.toml", "alkis_core.limits.toml"):
+            with open(datasheet.ROOT / "signoff" / name, "rb") as handle:
+                rows = datasheet.tomllib.load(handle).get("spec", [])
+            names |= {row["name"] for row in rows
+                      if "normalised to the corner's cap_cmim value" in row.get("about", "")}
+        self.assertEqual(names, set(datasheet.NORMALISED))
+
     def test_garbled_value_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
             self.values("row,where,value,unit,netlist\nsensitivity,tt,abc,%,schematic\n")

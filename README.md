@@ -1,6 +1,6 @@
 # ALKIS
 
-ALKIS is a capacitance front end for the electrode interface chip of an electrical capacitance tomography system, drawn at transistor level on IHP SG13G2. It measures Cx of 0 to 2 pF between a source and a detecting electrode that each carry 150 pF of cable and electrode stray, and gives 62.5 mV/pF (125 mV at full scale) at a single-ended output referred to its analog ground. The technique is correlated double sampling in a pseudo-differential pair of switched-capacitor detectors, after "Analysis of Nonideal Effects on a Tomography-Based Switched-Capacitor Transducer" (Peng and Chan), sections II and III. Its baseline at Cx = 0 is below 0.1 mV at typical, where the discrete switched-capacitor readers that the same paper reviews in its introduction leave tens of millivolts.
+ALKIS is a capacitance front end for the electrode interface chip of an electrical capacitance tomography system, drawn at transistor level on IHP SG13G2. It measures Cx of 0 to 2 pF between a source and a detecting electrode that each carry 150 pF of cable and electrode stray, and gives 62.5 mV/pF x 16 pF / Cf at a single-ended output referred to its analog ground, where Cf is a cap_cmim and follows the die's MIM capacitance (125 mV at full scale with Cf at 16 pF). The technique is correlated double sampling in a pseudo-differential pair of switched-capacitor detectors, after "Analysis of Nonideal Effects on a Tomography-Based Switched-Capacitor Transducer" (Peng and Chan), sections II and III. Its baseline at Cx = 0 is below 0.1 mV at typical, where the discrete switched-capacitor readers that the same paper reviews in its introduction leave tens of millivolts.
 
 ```
  vref ─► AGND buffer ─► agcd (detectors' ground) ─────┬────────────┐
@@ -24,9 +24,9 @@ From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, 
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
-| function_tt | 118.75 to 131.25 mV | tt 124.5 mV | transistors, extracted core | convert |
-| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.6; ff_hot 124.5 mV | transistors, extracted core | convert |
-| sensitivity | -2 to 2 % | tt -0.4067; ss_cold -0.354; ff_hot -0.3962 % | transistors, extracted core | transfer |
+| function_tt | 118.75 to 131.25 mV | tt 124.5 mV, normalised to the corner's cap_cmim value | transistors, extracted core | convert |
+| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.6; ff_hot 124.5 mV, normalised to the corner's cap_cmim value | transistors, extracted core | convert |
+| sensitivity | -2 to 2 % | tt -0.4067; ss_cold -0.354; ff_hot -0.3962 %, normalised to the corner's cap_cmim value | transistors, extracted core | transfer |
 | baseline | -0.5 to 0.5 mV | tt -0.0984 to 0.0796; ss_cold -0.1324 to -0.02077; ff_hot -0.003236 to 0.1515 mV | transistors, extracted core | baseline, 16 samples |
 | drift | at most 3 fF | tt 0.5959 fF | transistors, extracted core | drift |
 | linearity | at most 0.2 % of full scale | tt 0.005773; ss_cold 0.005558; ff_hot 0.003865 % of full scale | transistors, extracted core | transfer |
@@ -52,8 +52,8 @@ From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, 
 | group_gap | at least 3 ns | tt 8.4; ss_cold 15.74; ff_hot 3.53 ns | transistors, extracted core | convert |
 | supply | -0.1 to 0.1 mV/V | tt -0.0124 mV/V | transistors, extracted core | supply |
 | powerup | at most 0.1 % of full scale | tt 0.03088 % of full scale | transistors, extracted core | powerup |
-| model_sensitivity | -2 to 2 % | tt -0.3178; ss_cold -0.2654; ff_hot -0.3534 % | model, parameters from block runs | model_blocks |
-| sensitivity_extracted | -2 to 2 % | tt -0.3744; ss_cold -0.3525; ff_hot -0.4262 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
+| model_sensitivity | -2 to 2 % | tt -0.3178; ss_cold -0.2654; ff_hot -0.3534 %, normalised to the corner's cap_cmim value | model, parameters from block runs | model_blocks |
+| sensitivity_extracted | -2 to 2 % | tt -0.3744; ss_cold -0.3525; ff_hot -0.4262 %, normalised to the corner's cap_cmim value | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
 <!-- results end -->
 
 <!-- faults begin -->
@@ -112,7 +112,7 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 | `make layout` | draws the core in Magic into `build/layout/alkis_core.gds` |
 | `make check` | builds everything, runs the project's own tests, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make crossings` | runs convert and each block's shortest bench at the crossings of the ranges and writes `doc/crossings.md` (about 25 minutes, outside CI) |
-| `make powerup` | the power-up case at typical (vdd before vddl and a late reset), also a row of `make check` |
+| `make powerup` | the power-up case at typical (vdd before vddl, the first phi1 edge 12 us after vdd is up), also a row of `make check` |
 | `make ripple RUN=...` | Cx = 0 with a 100 mV sine on vdd at 1 kHz, 10 kHz, 100 kHz and 1 MHz at typical, and the datasheet's supply-rejection table naming RUN (outside CI, four runs side by side) |
 | `make model-budget`, `make model-records` | the error budget and the model's temperature, linearity and noise records from block runs at typical and seven temperatures (`doc/model.md`, outside CI, about 12 minutes, the plots need matplotlib) |
 | `make datasheet RUN=...` | writes the generated tables of `doc/datasheet.md` and of this README, and the datasheet's curves, from the whole run that `make check` left in `build/` (the curves need matplotlib) |
@@ -126,11 +126,11 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 
 A frame is one period of the 250 kHz two-phase clock, four phases of 1 us. CD1 goes through reset, auto-zero, charge transfer and hold in T1 to T4, and CD2 through charge transfer, hold, reset and auto-zero. The source electrode steps up at T1 for CD2 and down at T3 for CD1, so the two outputs move apart while the switch errors of the pair move together. The DSE samples each detector at the end of its transfer and of its hold, with two banks of four 2 pF capacitors that take alternate frames, and forms vout - agnd = (out1,ct + out1,hold - out2,ct - out2,hold)/4.
 
-The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result is therefore on vout from T2 of the next frame to the end of the T1 after it. The row `vout_hold` holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 2 and 3 (7.99 and 11.99 us from the start of a run), which carry the results of frames 1 and 2, one from each bank.
+The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result that repeats the one before is therefore on vout from the end of T2 of the next frame to the end of the T1 after it, and the row `vout_hold`, read on the result of frame 2, which repeats frame 1, holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. After a change of the result, vout - agnd is still settling at the end of T2 of frame n + 1 and fails 0.1 % of full scale there. It holds from the end of T3 of frame n + 1 to the end of T1 of frame n + 2. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 2 and 3 (7.99 and 11.99 us from the start of a run), which carry the results of frames 1 and 2, one from each bank.
 
 Switch events at a phase boundary come in three groups. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch are driven by the critical shifters, which start to fall at the clock edge with a controlled slope of about 15 ns and are off by about 13 ns at typical. Every other switch is driven by an opening and closing shifter, which opens about 22 ns and closes about 47 ns after the edge. Between the last opening gate and the first closing gate we keep at least 15 ns at every corner, so that the electrode switches of the eight-electrode channel can later open and close in between as a fourth group. Every closing gate is on by 60 ns. `convert` prints these times at the T2 to T3 edge of frame 3, with the free time as `fourth_window_ns`, and the row `group_gap` holds the least gap between groups at 3 ns or more.
 
-After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground and its output switch closed, until the first phi1 edge. The first T1 is then a valid transfer, and vout already sits at agnd when the first result arrives. Left floating, vout had to be charged by about 1 V through the hold capacitor in T2 of frame 1, which kicked agnd while bank A sampled, and the first result read 1.2 % low (`doc/failures/first-result-after-reset.md`). The row `powerup` ramps vdd before vddl, releases `rst_n` late and holds the first full result within 0.1 % of full scale of the fourth.
+After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground and its output switch closed, until the first phi1 edge. The first T1 is then a valid transfer, and vout already sits at agnd when the first result arrives. Left floating, vout had to be charged by about 1 V through the hold capacitor in T2 of frame 1, which kicked agnd while bank A sampled, and the first result read 1.2 % low (`doc/failures/first-result-after-reset.md`). The row `powerup`, at tt, ramps vdd up by 5 us and vddl from 8 to 10 us and releases `rst_n` at 14 us, so that the first phi1 edge comes 12 us after vdd is up, and holds the result of frame 1 within 0.1 % of full scale of the fourth. With a shorter wait the first results fail that, because the analog grounds are still settling; at ss_cold a first edge 10 us after vdd is up fails it.
 
 ### Blocks
 

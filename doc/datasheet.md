@@ -1,6 +1,6 @@
 # ALKIS capacitance front end
 
-ALKIS reads the capacitance Cx between a source and a detecting electrode of an electrical capacitance tomography sensor, each electrode carrying 150 pF of cable and electrode stray. It gives vout - agnd = Cx x 62.5 mV/pF for Cx of 0 to 2 pF (125 mV at full scale), with a baseline at Cx = 0 within 0.16 mV at every corner, untrimmed, as mean plus and minus 3 sigma of 16 mismatch samples. It is built on IHP SG13G2 with sg13_hv devices on a 3.0 to 3.6 V analog supply, a 1.2 V sequencer on sg13g2_stdcell, and works from -40 to 105 C.
+ALKIS reads the capacitance Cx between a source and a detecting electrode of an electrical capacitance tomography sensor, each electrode carrying 150 pF of cable and electrode stray. It gives vout - agnd = Cx x 62.5 mV/pF x 16 pF / Cf for Cx of 0 to 2 pF, where Cf is a cap_cmim and follows the die's MIM capacitance (125 mV at full scale with Cf at 16 pF). The rows `function` and `sensitivity` are normalised to the corner's cap_cmim value. The front end has a baseline at Cx = 0 within 0.16 mV at every corner, untrimmed, as mean plus and minus 3 sigma of 16 mismatch samples. It is built on IHP SG13G2 with sg13_hv devices on a 3.0 to 3.6 V analog supply, a 1.2 V sequencer on sg13g2_stdcell, and works from -40 to 105 C.
 
 The technique is correlated double sampling in a pseudo-differential pair of switched-capacitor detectors, after "Analysis of Nonideal Effects on a Tomography-Based Switched-Capacitor Transducer" (Peng and Chan), sections II and III. The source electrode steps between a 1 V reference buffer and ground. One detector sees the rising step and the other the falling one, so their outputs move apart while their offsets and switch errors move together. Each detector stores its op-amp offset in an auto-zero phase, transfers Cx x 1 V onto a 16 pF feedback capacitor, and holds the result. A switched-capacitor stage (DSE), itself auto-zeroed, samples both detectors at the end of each transfer and hold and forms
 
@@ -27,11 +27,13 @@ vout - agnd = ((out1,ct - agnd) + (out1,hold - agnd) - (out2,ct - agnd) - (out2,
 | vss | supply | 0 V | ground of both supplies |
 | vref | input | 1.0 V | reference for the excitation step and both analog grounds, high impedance |
 | phi1, phi2 | input | vddl logic | two-phase non-overlapping clock, 250 kHz |
-| rst_n | input | vddl logic | asynchronous reset, low active |
+| rst_n | input | vddl logic | asynchronous reset, low active; the wait after power-up is in Timing |
 | exc | output | 0 or 1 V | source electrode, drives 150 pF |
 | det | input | virtual ground at 1 V | detecting electrode |
 | agnd | output | 1 V | analog ground and the reference of vout, 100 pF on chip |
-| vout | output | agnd + Cx x 62.5 mV/pF | held result, for a load of up to 10 pF |
+| vout | output | agnd + Cx x 62.5 mV/pF x 16 pF / Cf, where Cf follows the die's cap_cmim value | held result, for a load of up to 10 pF |
+
+At Cx = 2 pF, vout - agnd read 124.3 mV at tt, 113.1 mV at ss_cold and 138.1 mV at ff_hot, where a lone 16 pF cap_cmim read 16.03, 17.63 and 14.44 pF (`convert`, bank A, in the clean-clone `.ci/run` of commit 09a961b). A next stage that scales vout by 62.5 mV/pF alone reads 9.6 % low at ss_cold and 10.5 % high at ff_hot.
 
 ## Timing
 
@@ -44,9 +46,9 @@ A frame is one 4 us period of the clock with four 1 us phases. phi1 is high in T
 | T3 | charge transfer (falling step) | reset | CD1 | 0 V | samples out1, output switch closed |
 | T4 | hold | auto-zero | CD2 | 0 V | samples out1, auto-zero |
 
-Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. vout carries the result of frame n from the end of T2 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.042 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 4.2 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
+Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. A result that repeats the one before is on vout from the end of T2 of frame n + 1 to the end of T1 of frame n + 2; the row `vout_hold` is read on such a result. After a change of the result, vout - agnd is still settling at the end of T2 of frame n + 1 and fails 0.1 % of full scale there. It holds from the end of T3 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.042 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 4.2 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
 
-After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, is within 0.1 % of full scale of the settled result (row `powerup`). The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
+After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, holds within 0.1 % of full scale of the settled result when the first phi1 edge after rst_n comes at least 12 us after vdd is up, as in the `powerup` run at tt (vdd up at 5 us, vddl at 10 us, rst_n released at 14 us, first phi1 edge at 17 us). With a shorter wait the first results fail that, because the analog grounds are still settling. At ss_cold a first edge 10 us after vdd is up fails it. The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
 
 Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. Between the last opening gate and the first closing gate at least 15 ns stay free for the electrode switches of a later eight-electrode channel, and every closing gate is on by 60 ns. Times are from the T2 to T3 edge of frame 3:
 
@@ -73,9 +75,9 @@ From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, 
 
 | row | limit | figure | from | bench |
 |---|---|---|---|---|
-| function_tt | 118.75 to 131.25 mV | tt 124.5 mV | transistors, extracted core | convert |
-| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.6; ff_hot 124.5 mV | transistors, extracted core | convert |
-| sensitivity | -2 to 2 % | tt -0.4067; ss_cold -0.354; ff_hot -0.3962 % | transistors, extracted core | transfer |
+| function_tt | 118.75 to 131.25 mV | tt 124.5 mV, normalised to the corner's cap_cmim value | transistors, extracted core | convert |
+| function | 118.75 to 131.25 mV | tt 124.5; ss_cold 124.6; ff_hot 124.5 mV, normalised to the corner's cap_cmim value | transistors, extracted core | convert |
+| sensitivity | -2 to 2 % | tt -0.4067; ss_cold -0.354; ff_hot -0.3962 %, normalised to the corner's cap_cmim value | transistors, extracted core | transfer |
 | baseline | -0.5 to 0.5 mV | tt -0.0984 to 0.0796; ss_cold -0.1324 to -0.02077; ff_hot -0.003236 to 0.1515 mV | transistors, extracted core | baseline, 16 samples |
 | drift | at most 3 fF | tt 0.5959 fF | transistors, extracted core | drift |
 | linearity | at most 0.2 % of full scale | tt 0.005773; ss_cold 0.005558; ff_hot 0.003865 % of full scale | transistors, extracted core | transfer |
@@ -101,8 +103,8 @@ From the clean-clone `.ci/run` of commit 09a961b, started 2026-12-25 01:33 UTC, 
 | group_gap | at least 3 ns | tt 8.4; ss_cold 15.74; ff_hot 3.53 ns | transistors, extracted core | convert |
 | supply | -0.1 to 0.1 mV/V | tt -0.0124 mV/V | transistors, extracted core | supply |
 | powerup | at most 0.1 % of full scale | tt 0.03088 % of full scale | transistors, extracted core | powerup |
-| model_sensitivity | -2 to 2 % | tt -0.3178; ss_cold -0.2654; ff_hot -0.3534 % | model, parameters from block runs | model_blocks |
-| sensitivity_extracted | -2 to 2 % | tt -0.3744; ss_cold -0.3525; ff_hot -0.4262 % | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
+| model_sensitivity | -2 to 2 % | tt -0.3178; ss_cold -0.2654; ff_hot -0.3534 %, normalised to the corner's cap_cmim value | model, parameters from block runs | model_blocks |
+| sensitivity_extracted | -2 to 2 % | tt -0.3744; ss_cold -0.3525; ff_hot -0.4262 %, normalised to the corner's cap_cmim value | transistors, extracted core as Magic gives it | transfer (alkis_core.toml) |
 <!-- results end -->
 
 The sequencer rows come from its own benches: the logic bench runs the RTL and the gate-level netlist behind the real-number model with ideal parameters, the reset test starts eleven copies from unknown registers, and the flow routes the sequencer with the kit's stock OpenROAD flow and times it with a 5 % derate at the slow and fast corners, one corner at a time.
