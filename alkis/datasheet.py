@@ -77,14 +77,20 @@ def read_values(path):
     return found
 
 
+# the specification's words for a row held on the output normalised to the corner's cap_cmim value
+NORMALISED = "normalised to the corner's cap_cmim value"
+
+
 def read_limits(*paths):
-    """Each spec row's bounds, unit and whether it is a stretch row, from the configurations."""
+    """Each spec row's bounds, unit, whether it is a stretch row and whether its description says
+    it is normalised, from the configurations."""
     limits = {}
     for path in paths:
         with open(path, "rb") as handle:
             rows = tomllib.load(handle).get("spec", [])
         for row in rows:
-            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+            limits[row["name"]] = (row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False),
+                                   NORMALISED in row.get("about", ""))
     return limits
 
 
@@ -124,18 +130,12 @@ def figure_text(row, entries):
     return "; ".join(parts) + unit
 
 
-# rows that the specification defines on the output normalised to the corner's cap_cmim value
-NORMALISED = ("function_tt", "function", "sensitivity", "sensitivity_extracted", "model_sensitivity")
-
-
 def results_table(values, limits):
     lines = ["| row | limit | figure | from | bench |", "|---|---|---|---|---|"]
     for row, entries in values.items():
         source, bench = ROWS.get(row, ("", ""))
-        low, high, unit, stretch = limits.get(row, (None, None, "", False))
-        shown = figure_text(row, entries)
-        if row in NORMALISED:
-            shown += ", normalised to the corner's cap_cmim value"
+        low, high, unit, stretch, normalised = limits.get(row, (None, None, "", False, False))
+        shown = figure_text(row, entries) + (f", {NORMALISED}" if normalised else "")
         lines.append(f"| {row} | {limit_text(low, high, unit, stretch)} | {shown} | {source} | {bench} |")
     return "\n".join(lines)
 

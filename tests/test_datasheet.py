@@ -25,18 +25,16 @@ class Datasheet(unittest.TestCase):
     def test_normalised_rows_say_so(self):
         found = self.values("row,where,value,unit,netlist\nsensitivity,tt,-0.3,%,schematic\n"
                             "linearity,tt,0.005,% of full scale,schematic\n")
-        table = datasheet.results_table(found, {}).splitlines()
+        limits = {"sensitivity": (-2, 2, "%", False, True), "linearity": (None, 0.2, "% of full scale", False, False)}
+        table = datasheet.results_table(found, limits).splitlines()
         self.assertIn("| tt -0.3 %, normalised to the corner's cap_cmim value |", table[2])
         self.assertNotIn("normalised", table[3])
 
     def test_normalised_rows_are_the_configurations(self):
-        names = set()
-        for name in ("alkis.limits.toml", "alkis.toml", "alkis_core.limits.toml"):
-            with open(datasheet.ROOT / "signoff" / name, "rb") as handle:
-                rows = datasheet.tomllib.load(handle).get("spec", [])
-            names |= {row["name"] for row in rows
-                      if "normalised to the corner's cap_cmim value" in row.get("about", "")}
-        self.assertEqual(names, set(datasheet.NORMALISED))
+        limits = datasheet.read_limits(*(datasheet.ROOT / "signoff" / name for name in
+                                         ("alkis.limits.toml", "alkis.toml", "alkis_core.limits.toml")))
+        names = {name for name, limit in limits.items() if limit[4]}
+        self.assertEqual(names, {"function_tt", "function", "sensitivity", "sensitivity_extracted", "model_sensitivity"})
 
     def test_garbled_value_fails(self):
         with self.assertRaises(datasheet.DatasheetError):
