@@ -126,11 +126,11 @@ The project needs the `signoff` command of the machine image, besides ngspice, x
 
 A frame is one period of the 250 kHz two-phase clock, four phases of 1 us. CD1 goes through reset, auto-zero, charge transfer and hold in T1 to T4, and CD2 through charge transfer, hold, reset and auto-zero. The source electrode steps up at T1 for CD2 and down at T3 for CD1, so the two outputs move apart while the switch errors of the pair move together. The DSE samples each detector at the end of its transfer and of its hold, with two banks of four 2 pF capacitors that take alternate frames, and forms vout - agnd = (out1,ct + out1,hold - out2,ct - out2,hold)/4.
 
-The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result that repeats the one before is therefore on vout from the end of T2 of the next frame to the end of the T1 after it, and the row `vout_hold`, read on the result of frame 2, which repeats frame 1, holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. After a change of the result, vout - agnd is still settling at the end of T2 of frame n + 1 and fails 0.1 % of full scale there. It holds from the end of T3 of frame n + 1 to the end of T1 of frame n + 2. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 2 and 3 (7.99 and 11.99 us from the start of a run), which carry the results of frames 1 and 2, one from each bank.
+The DSE transfers a frame's samples in T1 of the next frame. Its output switch closes in T2 and T3 only, so vout takes the new result once the transfer has settled and holds it on a 20 pF hold capacitor to agnd through T4 and T1, while the DSE is auto-zeroed and transfers the next bank. A result that repeats the one before is therefore on vout from the end of T2 of the next frame to the end of the T1 after it, and the row `vout_hold`, read on the result of frame 2, which repeats frame 1, holds vout - agnd at the ends of T2, T3, T4 and T1 within 0.1 % of full scale. After a change of the result, vout - agnd is still settling at the end of T2 of frame n + 1 and fails 0.1 % of full scale there (from a check of the documents on the whole front end with the extracted core; no bench of the project runs this case). It holds from the end of T3 of frame n + 1 to the end of T1 of frame n + 2. agnd itself is kicked by the DSE's auto-zero and transfer by a few mV just after the T4 and T1 edges, so a next stage samples vout - agnd near the end of a phase; `convert` prints the excursion in the last 0.2 us of T3, T4 and T1 (vout_late_pct_fs). The benches read vout at the end of T3 in frames 2 and 3 (7.99 and 11.99 us from the start of a run), which carry the results of frames 1 and 2, one from each bank.
 
 Switch events at a phase boundary come in three groups. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch are driven by the critical shifters, which start to fall at the clock edge with a controlled slope of about 15 ns and are off by about 13 ns at typical. Every other switch is driven by an opening and closing shifter, which opens about 22 ns and closes about 47 ns after the edge. Between the last opening gate and the first closing gate we keep at least 15 ns at every corner, so that the electrode switches of the eight-electrode channel can later open and close in between as a fourth group. Every closing gate is on by 60 ns. `convert` prints these times at the T2 to T3 edge of frame 3, with the free time as `fourth_window_ns`, and the row `group_gap` holds the least gap between groups at 3 ns or more.
 
-After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground and its output switch closed, until the first phi1 edge. The first T1 is then a valid transfer, and vout already sits at agnd when the first result arrives. Left floating, vout had to be charged by about 1 V through the hold capacitor in T2 of frame 1, which kicked agnd while bank A sampled, and the first result read 1.2 % low (`doc/failures/first-result-after-reset.md`). The row `powerup`, at tt, ramps vdd up by 5 us and vddl from 8 to 10 us and releases `rst_n` at 14 us, so that the first phi1 edge comes 12 us after vdd is up, and holds the result of frame 1 within 0.1 % of full scale of the fourth. With a shorter wait the first results fail that, because the analog grounds are still settling; at ss_cold a first edge 10 us after vdd is up fails it.
+After `rst_n` the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with every sampling capacitor on a ground and its output switch closed, until the first phi1 edge. The first T1 is then a valid transfer, and vout already sits at agnd when the first result arrives. Left floating, vout had to be charged by about 1 V through the hold capacitor in T2 of frame 1, which kicked agnd while bank A sampled, and the first result read 1.2 % low (`doc/failures/first-result-after-reset.md`). The row `powerup`, at tt, ramps vdd up by 5 us and vddl from 8 to 10 us and releases `rst_n` at 14 us, so that the first phi1 edge comes 12 us after vdd is up, and holds the result of frame 1 within 0.1 % of full scale of the fourth. With a shorter wait the first results fail that, because the analog grounds are still settling; at ss_cold a first edge 10 us after vdd is up fails it (from a check of the documents on the whole front end with the extracted core; no bench of the project runs this case).
 
 ### Blocks
 

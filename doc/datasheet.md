@@ -33,7 +33,7 @@ vout - agnd = ((out1,ct - agnd) + (out1,hold - agnd) - (out2,ct - agnd) - (out2,
 | agnd | output | 1 V | analog ground and the reference of vout, 100 pF on chip |
 | vout | output | agnd + Cx x 62.5 mV/pF x 16 pF / Cf, where Cf follows the die's cap_cmim value | held result, for a load of up to 10 pF |
 
-At Cx = 2 pF, vout - agnd read 124.3 mV at tt, 113.1 mV at ss_cold and 138.1 mV at ff_hot, where a lone 16 pF cap_cmim read 16.03, 17.63 and 14.44 pF (`convert`, bank A, in the clean-clone `.ci/run` of commit 09a961b). A next stage that scales vout by 62.5 mV/pF alone reads 9.6 % low at ss_cold and 10.5 % high at ff_hot.
+At Cx = 2 pF, vout - agnd read 124.3 mV at tt, 113.1 mV at ss_cold and 138.1 mV at ff_hot, where a lone 16 pF cap_cmim read 16.03, 17.63 and 14.44 pF (`convert`, bank A, on the extracted core, in the clean-clone `.ci/run` of commit 09a961b). A next stage that scales vout by 62.5 mV/pF alone reads 9.6 % low at ss_cold and 10.5 % high at ff_hot.
 
 ## Timing
 
@@ -46,9 +46,9 @@ A frame is one 4 us period of the clock with four 1 us phases. phi1 is high in T
 | T3 | charge transfer (falling step) | reset | CD1 | 0 V | samples out1, output switch closed |
 | T4 | hold | auto-zero | CD2 | 0 V | samples out1, auto-zero |
 
-Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. A result that repeats the one before is on vout from the end of T2 of frame n + 1 to the end of T1 of frame n + 2; the row `vout_hold` is read on such a result. After a change of the result, vout - agnd is still settling at the end of T2 of frame n + 1 and fails 0.1 % of full scale there. It holds from the end of T3 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.042 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 4.2 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
+Frame n is sampled into one of two banks of DSE capacitors, the banks taking alternate frames. It is transferred in T1 of frame n + 1 and reaches vout through the output switch in T2 and T3 of frame n + 1. vout then holds it on a 20 pF capacitor through T4 of frame n + 1 and T1 of frame n + 2, while the DSE is auto-zeroed and transfers the next bank. A result that repeats the one before is on vout from the end of T2 of frame n + 1 to the end of T1 of frame n + 2; the row `vout_hold` is read on such a result. After a change of the result, vout - agnd is still settling at the end of T2 of frame n + 1 and fails 0.1 % of full scale there (from a check of the documents on the whole front end with the extracted core; no bench of the project runs this case). It holds from the end of T3 of frame n + 1 to the end of T1 of frame n + 2. agnd is kicked by a few mV in the first few hundred ns after the T4 and T1 edges, so a next stage should read vout - agnd in the last 0.2 us of a phase. In the `convert` bench of the run below, vout - agnd at 2 pF moved by at most 0.042 % of full scale in the last 0.2 us of T3, T4 and T1 (ss_cold), and by up to 4.2 % in the few hundred ns after those edges (ff_hot), all on the extracted core.
 
-After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, holds within 0.1 % of full scale of the settled result when the first phi1 edge after rst_n comes at least 12 us after vdd is up, as in the `powerup` run at tt (vdd up at 5 us, vddl at 10 us, rst_n released at 14 us, first phi1 edge at 17 us). With a shorter wait the first results fail that, because the analog grounds are still settling. At ss_cold a first edge 10 us after vdd is up fails it. The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
+After rst_n the sequencer holds CD1 in reset, CD2 in auto-zero on det, exc low and the DSE in auto-zero with its output switch closed, so the first T1 is a valid transfer and vout starts from agnd. The result of frame 1, the frame that begins at the first phi1 edge, holds within 0.1 % of full scale of the settled result when the first phi1 edge after rst_n comes at least 12 us after vdd is up, as in the `powerup` run at tt (vdd up at 5 us, vddl at 10 us, rst_n released at 14 us, first phi1 edge at 17 us). With a shorter wait the first results fail that, because the analog grounds are still settling. At ss_cold a first edge 10 us after vdd is up fails it (from a check of the documents on the whole front end with the extracted core; no bench of the project runs this case). The benches read the results of frames 1 and 2, one from each bank, on vout at the end of T3 of frames 2 and 3.
 
 Switch events at a phase edge come in three groups, timed from the edge at the switch gates. The auto-zero switches, the DSE bottom-plate switches and the DSE output switch start to open first with a slow fall, every other switch opens next, and the switches that close come last. Between the last opening gate and the first closing gate at least 15 ns stay free for the electrode switches of a later eight-electrode channel, and every closing gate is on by 60 ns. Times are from the T2 to T3 edge of frame 3:
 
